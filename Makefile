@@ -1,0 +1,45 @@
+# -----------------------------------------------------------------------------
+# Makefile  --  colsar build, benches and tests
+# -----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/colsar.toml
+COSIM   := build/cosim/colsar_cosim.so
+RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
+
+.PHONY: all cosim test conv8 signoff ron sweep clean
+
+all: cosim
+
+# ---------------------------------------------------------------- sequencer for d_cosim
+
+cosim: $(COSIM)
+
+# vlnggen names the library after the first .v file and builds in the current folder.
+# The shim maps output bits in the order of outputs.h, which the benches assume.
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(8,din,4,0)' | cmp - build/cosim/colsar_cosim_obj_dir/inputs.h
+	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,ctl_a,29,0)' 'VL_DATA(,ctl_b,28,0)' \
+	    | cmp - build/cosim/colsar_cosim_obj_dir/outputs.h
+
+# ---------------------------------------------------------------- tests and benches
+
+test: cosim
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+conv8: cosim
+	$(SIGNOFF) sim $(CONFIG) conv8 --corner tt
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+# Recorded design sweeps, outside CI
+ron:
+	$(SIGNOFF) sim $(CONFIG) ron --corner ss_cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+colsar conv8 bench
+* -----------------------------------------------------------------------------
+* conv8.sp  --  eight DC inputs across full scale, 500 kS/s
+* -----------------------------------------------------------------------------
+
+.param tclk = 62.5n
+.param v0 = 0.0305  v1 = 0.1652  v2 = 0.2987  v3 = 0.4331
+.param v4 = 0.5663  v5 = 0.7014  v6 = 0.8348  v7 = 0.9691
+
+.include colsar_tb.sp
+.include codes8.sp
+
+* ---------------------------------------------------------------- analog power
+
+* vdda, vref, vcm and the ibias pin over the eight steady frames
+.meas tran i_vdda   avg i(vdda_s) from={t0} to={t0 + 8*tfr}
+.meas tran i_vref   avg i(vref_s) from={t0} to={t0 + 8*tfr}
+.meas tran i_vcm    avg i(vcm_s)  from={t0} to={t0 + 8*tfr}
+.meas tran i_bias   avg i(vib_m)  from={t0} to={t0 + 8*tfr}
+.meas tran v_supply find v(vdda_src) at={t0}
+.meas tran power_mw param='-1e3*(v_supply*i_vdda + 1.0*i_vref + 0.75*i_vcm) + 1e3*v_supply*i_bias'
+
+.save i(vdda_s) i(vref_s) i(vcm_s) i(vib_m) v(vdda_src)
+.end

@@ -1,0 +1,1 @@
+"""colsar measurement code for the converter benches."""

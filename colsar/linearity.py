@@ -1,0 +1,107 @@
+# -----------------------------------------------------------------------------
+# linearity.py  --  code error after offset and gain removal
+# -----------------------------------------------------------------------------
+"""Reads the input voltages and codes that a converter bench printed, removes
+the best-fit offset and gain, and prints the largest remaining code error.
+
+    python3 -m colsar.linearity BENCH [LOG]
+
+LOG defaults to $SIGNOFF_DIR/run.log. Only the wake bench may lose a code (it
+counts them in lost_codes); on every other bench a code without its dvalid
+strobe is a failed conversion, and the script exits with an error.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+FULL_SCALE_V = 1.0
+CODES = 1024
+LINE = re.compile(r"^\s*(vin|code|valid)_(\d+)\s*=\s*(\S+)", re.M)
+LOSSY = {"wake"}
+
+
+class BenchError(Exception):
+    """The log does not hold a complete, readable set of conversions."""
+
+
+def read_log(text):
+    """{index: (vin, code, valid)} from the 'name_N = value' lines of a bench log."""
+    found = {}
+    for kind, index, word in LINE.findall(text):
+        try:
+            value = float(word)
+        except ValueError:
+            raise BenchError(f"{kind}_{index} reads {word!r}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{kind}_{index} reads {word!r}, not a finite number")
+        found.setdefault(int(index), {})[kind] = value
+    if not found:
+        raise BenchError("the log holds no vin_N, code_N and valid_N lines")
+    indices = sorted(found)
+    if indices != list(range(len(indices))):
+        raise BenchError(f"conversions {indices} are not numbered 0 to {len(indices) - 1}")
+    for index in indices:
+        missing = {"vin", "code", "valid"} - found[index].keys()
+        if missing:
+            raise BenchError(f"conversion {index} has no {', '.join(sorted(missing))}")
+    return {index: (row["vin"], row["code"], row["valid"]) for index, row in found.items()}
+
+
+def fit_line(inputs, codes):
+    """Least-squares offset and gain of codes against ideal codes."""
+    count = len(inputs)
+    mean_x = sum(inputs) / count
+    mean_y = sum(codes) / count
+    spread = sum((x - mean_x) ** 2 for x in inputs)
+    if count < 3 or spread == 0:
+        raise BenchError("a fit needs at least three conversions at different inputs")
+    gain = sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, codes)) / spread
+    return mean_y - gain * mean_x, gain
+
+
+def code_error(inputs, codes):
+    """(largest |residual|, offset, gain) after the best-fit line is removed."""
+    offset, gain = fit_line(inputs, codes)
+    residuals = [y - (offset + gain * x) for x, y in zip(inputs, codes)]
+    return max(abs(r) for r in residuals), offset, gain
+
+
+def evaluate(bench, text):
+    """The figures of one bench run, as {name: value}."""
+    rows = read_log(text)
+    kept = [(vin, code) for vin, code, valid in rows.values() if valid > 0.5]
+    lost = len(rows) - len(kept)
+    if lost and bench not in LOSSY:
+        missing = [index for index, (_, _, valid) in rows.items() if valid <= 0.5]
+        raise BenchError(f"conversions {missing} came without dvalid")
+    inputs = [vin / FULL_SCALE_V * CODES for vin, _ in kept]
+    error, offset, gain = code_error(inputs, [code for _, code in kept])
+    return {"err_lsb": error, "offset_lsb": offset, "gain": gain, "lost_codes": lost}
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m colsar.linearity BENCH [LOG]", file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        log = Path(argv[2])
+    elif os.environ.get("SIGNOFF_DIR"):
+        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("error: give LOG, or run under signoff (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        figures = evaluate(argv[1], log.read_text(errors="replace"))
+    except (OSError, BenchError) as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
