@@ -1,0 +1,139 @@
+==============================
+colsar design review findings
+==============================
+
+1. Scope
+========
+
+The architecture was reviewed before design work by working concrete cases
+through it by hand: headroom, range, stability and start-up at the worst
+corner, the sequencer's mode changes, the budgets and the CPU time of the
+longest runs. A second reading of the plan and the specification added two
+more cases (S1 and S2). Each finding that held is listed below with the fix
+that the design carries and the bench or run that covers it. A bench named
+here runs in CI through ``signoff run`` unless it is marked as a make target.
+
+2. Findings
+===========
+
+The table gives each failing case, its severity, the fix and its coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In power-down the bias cell pulled the ibias pin to VSS. The bench's
+       PMOS mirror then kept sourcing its full 10 uA, twice the power-down
+       limit.
+     - serious
+     - A series switch at the pin opens in power-down, so the pin rises to
+       the source's compliance and carries only leakage. The power-down
+       figure sums the vdda, vref, vcm and ibias pin currents.
+     - pd_current (pdcur, every corner at 85 C), bias_wake (biaswake starts
+       with the pin at compliance)
+   * - R2
+     - Comparator 1 once compared the top plates against the summing node.
+       Its kickback (2 to 13 fC) moved the lightly loaded summing node by
+       tens of mV, which the OTA could not restore within the decision, and
+       a 2 fC kick with a 10 mV offset gave a 5 LSB error at x = 548.
+     - serious
+     - Comparator 1 compares the top plates against the reference array
+       C_h, sampled from the summing node at the same instant and matched to
+       the top-plate capacitance. Kickback, switch injection and the OTA's
+       offset and sampled noise land on both inputs as common mode.
+     - decision_levels (dec8 at tt), dc_linearity (conv8, every corner),
+       comp1_offset (c1off, driven from both source capacitances)
+   * - R3
+     - The comparator 1 items of the redundancy budget overspent the 14 mV
+       at the top plates, and stage 2 had no share. With -14.5 mV of stage-1
+       error at x = 511.6 and 1.7 codes of stage-2 offset, D2 clipped at 0
+       and the code erred by 2.1 LSB.
+     - moderate
+     - The 16 codes of redundancy are split: 11.5 mV to stage 1 (a 6 mV
+       design gate on the comparator 1 offset, 1.5 mV of noise, four 1 mV
+       items) and 2 codes to stage 2. The 10 mV limit itself stays.
+     - comp1_offset (40 seeds); the 6 mV gate and a seeded whole-converter
+       run are make targets not yet recorded (signoff/pending)
+   * - R4
+     - At ss, 1.62 V and -20 C no device of a plain transmission gate
+       conducts from about 0.7 to 1.0 V, and the PMOS to VREF is at its
+       threshold.
+     - serious
+     - Each PMOS to VREF has its n-well at VREF. The input and
+       amplifier-output gates keep both devices, with a switched well
+       (S2). The top, C_h and reset switches, which pass about 0.75 V, use
+       LVT NMOS devices. Every group is sized at ss_cold.
+     - dc_linearity and wake_conversion at ss_cold; the on-resistance sweep
+       is the make target ``ron``
+   * - R5
+     - CDAC2 held its previous code until amplification, so connecting it
+       moved the amplifier output by up to 0.3 V before a step, and the
+       residue error reached 2.1 to 2.4 mV.
+     - moderate
+     - CDAC2 tracks the amplifier output from k = 8, while the OTA is still
+       in reset, so every amplification step starts from VCM.
+     - residue_settling (rastep with the real sequencer, steps of +250 and
+       -250 mV)
+   * - R6
+     - A short pd pulse latched late raised pd_ana with no release to
+       follow, a release during the stage-2 flush cut the flush, and the
+       first dvalid after a wake carried a code already delivered.
+     - moderate
+     - Power-down is entered at k = 26 only if the synchronised pd is still
+       high. The wake count starts from the synchronised release and runs
+       beside the flush. A pipeline-valid bit gates dvalid.
+     - wake_conversion and pd_entry_last_code (wake, eight cycles released
+       at different delays and phases); the logic bench is not built yet
+       (signoff/pending)
+   * - R7
+     - Half-units drawn at half the area were 0.510 of a unit at cap high,
+       so 0 V sat below the CDAC2 window at ss_cold.
+     - moderate
+     - Each half-unit is two full units in series, exact at every cap
+       corner. No analog pedestal is added. The remaining zero-scale
+       offset is stated in the datasheet.
+     - dc_linearity at ss_cold and ff_hot
+   * - R8
+     - With the top-plate parasitics on the summing node the feedback
+       factor is 0.099, and the load at cap high is 0.87 pF, so the plan's
+       bandwidth fell to about 33 MHz at ss_cold.
+     - moderate
+     - The amplifier targets are 68.5 dB and 22.4 MHz at 0.87 pF.
+     - residue_settling and residue_amp_phase_margin at ss_cold
+   * - S1
+     - pd rising in the last frame of a line: pd_ana at k = 26 cleared the
+       pipeline-valid bit while stage 2 still owed that frame's code, so
+       the code came without dvalid and the last pixel of every line was
+       lost.
+     - serious
+     - The valid bit is cleared only by its own dvalid strobe at k = 7 and
+       by reset. pd_ana no longer touches it.
+     - pd_entry_last_code (wake: every frame ends in power-down, and its
+       code must come with dvalid); the logic-bench case is not built yet
+       (signoff/pending)
+   * - S2
+     - With the VIN gate's n-well tied to the input, VIN = 0.1 V and a
+       group switched to VREF forward-bias the PMOS drain junction by
+       0.9 V, so VREF drives current into the CDS source and the substrate.
+       A well tied to the bottom plate fails the same way at VIN = 1.0 V
+       with a group at VSS.
+     - serious
+     - The well of the input gates is switched: to the input while
+       tracking, to vdda whenever the gate is off. The amplifier-output
+       gates of CDAC2 follow the same rule.
+     - vin_gate_well (vingate, VIN = 0.1 V with groups at VREF and
+       VIN = 1.0 V with groups at VSS)
+
+3. Not shown either way
+=======================
+
+The CPU time of the longest runs could not be judged from the plan. One whole
+frame was timed before the benches were sized (doc/design_notes.rst). The
+phase margin in reset without CDAC1 was a risk with no failing case, and
+residue_amp_phase_margin covers all three loop configurations.
