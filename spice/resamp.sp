@@ -1,0 +1,108 @@
+* ----------------------------------------------------------------------------
+* resamp.sp  --  half-gain residue amplifier, folded-cascode OTA
+* ----------------------------------------------------------------------------
+
+.subckt resamp sum out vcm ibias rst rst_b pd pd_b vdd vss
+
+* ---------------------------------------------------------------- bias
+
+* pin switch and reference diode
+xpin       ibias    pd_b     nbias    vss  sky130_fd_pr__nfet_01v8     W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 15 mV drop at ss_cold, 10 uA
+xdio0      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, weak inversion
+xdio1      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, weak inversion
+xdio2      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, weak inversion
+xdio3      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, weak inversion
+
+* pmos source bias, low-voltage cascode
+xbp_src    pbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit
+xbp_dio    pmid     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches one source unit
+xbp_cas    pbias    pcasc    pmid     vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58   $ cascode density, sets pmid
+
+* pmos cascode bias
+xbc_src    pcasc    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit
+xbc_dio    pcasc    pcasc    vdd      vdd  sky130_fd_pr__pfet_01v8     W=1.5   L=4     ad=0.435  as=0.435  pd=3.58   ps=3.58   $ weak diode, 0.26 V on sources at ss_cold
+
+* nmos cascode bias
+xbn_src    nmid     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit
+xbn_cas    ncasc    pcasc    nmid     vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58   $ as xbp_cas
+xbn_dio    ncasc    ncasc    vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak diode, 0.21 V on sinks
+
+* ---------------------------------------------------------------- input pair and tail
+
+xinp       fold_m   vcm      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
+xinn       fold_o   sum      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
+xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail5     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail6     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail7     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail8     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail9     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail10    tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+
+* ---------------------------------------------------------------- folded cascode
+
+* pmos sources, 20 uA a side
+xsrcm0     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrcm1     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrcm2     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrcm3     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrcm4     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrcm5     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrcm6     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrcm7     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrco0     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrco1     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrco2     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrco3     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrco4     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrco5     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrco6     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+xsrco7     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+
+* cascodes
+xpcm       mirror   pcasc    fold_m   vdd  sky130_fd_pr__pfet_01v8     W=8     L=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ short L keeps the fold pole high
+xpco       out      pcasc    fold_o   vdd  sky130_fd_pr__pfet_01v8     W=8     L=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ short L keeps the fold pole high
+xncm       mirror   ncasc    sink_m   vss  sky130_fd_pr__nfet_01v8     W=12    L=1     ad=3.48   as=3.48   pd=24.58  ps=24.58  $ gain at out = 0.5 V
+xnco       out      ncasc    sink_o   vss  sky130_fd_pr__nfet_01v8     W=12    L=1     ad=3.48   as=3.48   pd=24.58  ps=24.58  $ gain at out = 0.5 V
+
+* wide-swing mirror
+xsnkm      sink_m   mirror   vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=1     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ small gate keeps the mirror pole high
+xsnko      sink_o   mirror   vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=1     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ small gate keeps the mirror pole high
+
+* ---------------------------------------------------------------- power-down clamps
+
+xpd_nb     nbias    pd       vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum, only holds a rail
+xpd_nc     ncasc    pd       vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum, only holds a rail
+xpd_mir    mirror   pd       vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum, only holds a rail
+xpd_pb     pbias    pd_b     vdd      vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum, only holds a rail
+xpd_pc     pcasc    pd_b     vdd      vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum, only holds a rail
+
+* ---------------------------------------------------------------- reset switch
+
+* The half-size dummy on rst_b takes back the channel charge that the switch
+* leaves on sum when it opens, which would otherwise appear at out as q/C_f.
+xrst       sum      rst      out      vss  sky130_fd_pr__nfet_01v8_lvt W=1.68  L=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ 4.8 kOhm at 0.75 V, ss_cold
+xrst_dum   sum      rst_b    sum      vss  sky130_fd_pr__nfet_01v8_lvt W=0.84  L=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ half of xrst
+
+* ---------------------------------------------------------------- capacitors
+
+* feedback, four CDAC1 units
+xcf0       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
+xcf1       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
+xcf2       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
+xcf3       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
+
+* Six units from sum to vss lower the feedback factor above 100 MHz, where
+* a high CDAC2 switch resistance leaves the reset loop with little load.
+xcs0       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
+xcs1       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
+xcs2       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
+xcs3       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
+xcs4       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
+xcs5       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
+
+.ends resamp
