@@ -168,9 +168,11 @@ module colsar_seq (
 
   assign dac1_on = (run && k >= 5'd9 && k <= 5'd30) || fall8;
 
+  // In power-down the top plates and C_h stay on the summing node, so parking
+  // the bottom plates at VSS cannot pull the top plates below ground.
   assign smp1    = track1 || waking;
-  assign tsw1    = ((track1 && !fall7) || hold1 || waking) && !pd_ana;
-  assign hsw1    = ((track1 && !fall7) || waking) && !pd_ana;
+  assign tsw1    = (track1 && !fall7) || hold1 || waking || pd_ana;
+  assign hsw1    = (track1 && !fall7) || waking || pd_ana;
   assign rst_amp = !(amp || fall17);
 
   always_comb begin

@@ -1,0 +1,167 @@
+* ------------------------------------------------------------------------------
+* cdac1.sp  --  stage-1 capacitor DAC with reference array
+* ------------------------------------------------------------------------------
+
+.subckt cdac1 vin vref top ref sum smp smp_b tsw tsw_b hsw hsw_b
++   dpb4 dpb3 dpb2 dpb1 dpb0 dpba dpbb dn4 dn3 dn2 dn1 dn0 dna dnb vdd vss
+
+* ------------------------------------------------------------ sampling array
+* 5.0 x 5.0 um units, top plate (c0) on top
+
+* bit 4, 16 units
+xc4_01 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_02 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_03 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_04 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_05 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_06 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_07 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_08 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_09 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_10 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_11 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_12 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_13 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_14 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_15 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_16 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* bit 3, 8 units
+xc3_01 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc3_02 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc3_03 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc3_04 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc3_05 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc3_06 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc3_07 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc3_08 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* bit 2, 4 units
+xc2_01 top b2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc2_02 top b2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc2_03 top b2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc2_04 top b2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* bit 1, 2 units
+xc1_01 top b1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc1_02 top b1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* bit 0, 1 unit
+xc0_01 top b0 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* half-units A and B, two units in series
+xca_1 top ma sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xca_2 ma  ba sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xcb_1 top mb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xcb_2 mb  bb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* ------------------------------------------------------------ reference array C_h
+* 32 units to vss, matching the sampling array seen from top
+
+xh01 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh02 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh03 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh04 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh05 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh06 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh07 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh08 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh09 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh10 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh11 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh12 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh13 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh14 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh15 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh16 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh17 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh18 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh19 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh20 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh21 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh22 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh23 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh24 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh25 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh26 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh27 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh28 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh29 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh30 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh31 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh32 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* ------------------------------------------------------------ input gates
+* NMOS on smp, LVT PMOS on smp_b in the switched well. Widths follow the
+* group, 0.25 um a unit, 0.42 um at least.
+
+xin4 b4 smp   vin vss  sky130_fd_pr__nfet_01v8     w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 units
+xip4 b4 smp_b vin well sky130_fd_pr__pfet_01v8_lvt w=4.0  l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 units
+xin3 b3 smp   vin vss  sky130_fd_pr__nfet_01v8     w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
+xip3 b3 smp_b vin well sky130_fd_pr__pfet_01v8_lvt w=2.0  l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units
+xin2 b2 smp   vin vss  sky130_fd_pr__nfet_01v8     w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 units
+xip2 b2 smp_b vin well sky130_fd_pr__pfet_01v8_lvt w=1.0  l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 4 units
+xin1 b1 smp   vin vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 2 units
+xip1 b1 smp_b vin well sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 2 units
+xin0 b0 smp   vin vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xip0 b0 smp_b vin well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xina ba smp   vin vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xipa ba smp_b vin well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xinb bb smp   vin vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xipb bb smp_b vin well sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+
+* ------------------------------------------------------------ input gate well
+* The shared well follows vin while tracking and sits at vdd otherwise. Tied
+* to vin for good, it would forward-bias a drain junction whenever a bottom
+* plate is switched above vin; tied to the bottom plate, it would do the same
+* with vin above a plate parked at vss.
+
+xwu  well  smp   vdd  vdd  sky130_fd_pr__pfet_01v8     w=4.0  l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long, for low leakage into vin while tracking
+xwn  well  smp   vin  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ moves only the well charge
+xwp  well  smp_b vin  well sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ standard Vt, low leakage when off
+xwc  well  vss   well well sky130_fd_pr__pfet_01v8     w=5.0  l=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF well decoupling, keeps plate steps off vin
+
+* ------------------------------------------------------------ reference switches
+* PMOS to vref with its well on vref, 0.5 um a unit. The NMOS to vss stays
+* at minimum size, since it is already far faster than the PMOS.
+
+xrp4 b4 dpb4 vref vref sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 units
+xrn4 b4 dn4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrp3 b3 dpb3 vref vref sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units
+xrn3 b3 dn3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrp2 b2 dpb2 vref vref sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 units
+xrn2 b2 dn2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrp1 b1 dpb1 vref vref sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 units
+xrn1 b1 dn1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrp0 b0 dpb0 vref vref sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 1 unit
+xrn0 b0 dn0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrpa ba dpba vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrna ba dna  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrpb bb dpbb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrnb bb dnb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+
+* ------------------------------------------------------------ top and C_h switches
+* Identical pair, so that their injection lands on top and ref alike. The LVT
+* NMOS conducts; the PMOS, well on vdd, mainly cancels feedthrough.
+
+xtn top tsw   sum vss sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.8 kOhm at 0.8 V at ss_cold, injection gap under 1 mV
+xtp top tsw_b sum vdd sky130_fd_pr__pfet_01v8     w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ overlap as the NMOS
+xhn ref hsw   sum vss sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xtn
+xhp ref hsw_b sum vdd sky130_fd_pr__pfet_01v8     w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xtp
+
+* ------------------------------------------------------------ wire loads (estimates)
+
+cwtop  top  vss 150f
+cwref  ref  vss 150f
+cwb4   b4   vss 5f
+cwb3   b3   vss 4f
+cwb2   b2   vss 3f
+cwb1   b1   vss 2f
+cwb0   b0   vss 2f
+cwba   ba   vss 2f
+cwbb   bb   vss 2f
+cwma   ma   vss 1f
+cwmb   mb   vss 1f
+cwwell well vss 10f
+
+.ends cdac1
