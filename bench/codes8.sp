@@ -12,6 +12,7 @@ vin_s  vin_src 0 pwl(0 {v0}
 +   {tin+5*tfr} {v4} {tin+5*tfr+1n} {v5}   {tin+6*tfr} {v5} {tin+6*tfr+1n} {v6}
 +   {tin+7*tfr} {v6} {tin+7*tfr+1n} {v7})
 vpd_s  pd_src  0 0
+vc1_j  c1      c1_seq  0
 
 .param tstop = {t0 + 8*tfr + 8*tclk}
 .tran 2n {tstop}

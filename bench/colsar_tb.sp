@@ -2,8 +2,9 @@
 * colsar_tb.sp  --  converter testbench: pins, sources and sequencer
 * -----------------------------------------------------------------------------
 * Included by the whole-converter decks, which set tclk first, drive vin_src
-* and pd_src, and measure. The clock's first rising edge is at tclk/2 and rst_n
-* rises at 100 ns, so frame 0 starts (k = 0) at 36.5 tclk.
+* and pd_src, join comparator 1's output c1 to the sequencer input c1_seq (or
+* force c1_seq), and measure. The clock's first rising edge is at tclk/2 and
+* rst_n rises at 100 ns, so frame 0 starts (k = 0) at 36.5 tclk.
 
 .include ../spice/colsar_ana.sp
 
@@ -51,7 +52,7 @@ xb_pd    pd_pad    0 0 vddd vddd pd_in   sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------- sequencer
 
-abr_in   [clk_in rst_in pd_in c1 c2] [d_clk d_rst d_pd d_c1 d_c2] to_logic
+abr_in   [clk_in rst_in pd_in c1_seq c2] [d_clk d_rst d_pd d_c1 d_c2] to_logic
 .model   to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 
 * The output order follows the build's outputs.h, which the Makefile checks.

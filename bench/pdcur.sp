@@ -9,6 +9,8 @@ colsar pdcur bench
 
 .include colsar_tb.sp
 
+vc1_j  c1  c1_seq  0
+
 vin_s  vin_src 0 0.6
 vpd_s  pd_src  0 pwl(0 0 {t0 + 5.37*tclk} 0 {t0 + 5.37*tclk + 1n} {vdd})
 

@@ -11,6 +11,8 @@ colsar wake bench
 
 .include colsar_tb.sp
 
+vc1_j  c1  c1_seq  0
+
 * ---------------------------------------------------------------- schedule
 
 *      release delay after entry, clocks     release phase
