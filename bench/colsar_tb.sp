@@ -4,7 +4,7 @@
 * Included by the whole-converter decks, which set tclk first, drive vin_src
 * and pd_src, join comparator 1's output c1 to the sequencer input c1_seq (or
 * force c1_seq), and measure. The clock's first rising edge is at tclk/2 and
-* rst_n rises at 100 ns, so frame 0 starts (k = 0) at 36.5 tclk.
+* rst_n rises at 1.6 tclk, so frame 0 starts (k = 0) at 36.5 tclk.
 
 .include ../spice/colsar_ana.sp
 
@@ -42,7 +42,7 @@ ccds     vin       0    0.5p
 
 vclk_s   clk_src   0  pulse(0 {vdd} {tclk/2-0.5n} 1n 1n {tclk/2-1n} {tclk})
 rclk     clk_src   clk_pad  50
-vrst_s   rst_src   0  pwl(0 0 100n 0 101n {vdd})
+vrst_s   rst_src   0  pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 1n} {vdd})
 rpd      pd_src    pd_pad   50
 rrst     rst_src   rst_pad  50
 
