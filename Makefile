@@ -8,7 +8,7 @@ CONFIG  := signoff/colsar.toml
 COSIM   := build/cosim/colsar_cosim.so
 RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
-.PHONY: all cosim test conv8 signoff ron sweep clean
+.PHONY: all cosim test conv8 signoff ron comp-check clean
 
 all: cosim
 
@@ -43,3 +43,6 @@ ron:
 
 clean:
 	rm -rf build
+
+comp-check:
+	$(SIGNOFF) sim $(CONFIG) comp_check --corner tt,ss_cold,ff_hot

@@ -27,7 +27,7 @@ xsmpb    smp_in   vss vss vdd vdd  smp    sky130_fd_sc_hd__buf_2
 xsmpi    smp_in   vss vss vdd vdd  smp_b  sky130_fd_sc_hd__inv_2
 
 xswtn    inp      smp      sum  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.5 kOhm at ss_cold
-xswtp    inp      smp_b    sum  sum  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ well on the source side
+xswtp    inp      smp_b    sum  sum  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ helps at tt and ff, well at source
 xswrn    inn      smp      sum  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the top-plate switch
 xswrp    inn      smp_b    sum  sum  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the top-plate switch
 
@@ -125,9 +125,9 @@ xldn     outn     vss vss vdd vdd  outn_l sky130_fd_sc_hd__inv_1
 * at the trip point, so the capacitive divider and the switch injection
 * need no correction. The first two trials check that the range brackets
 * the trip point. A measure that fails keeps its preset value, which marks
-* the run bad, and then no offset is printed. The step must stay at 50 ps
-* or finer: with a 0.5 ns step, decisions within 0.5 mV of the trip point
-* came out wrong.
+* the run bad, and then no offset is printed. The time step must stay at
+* 50 ps or finer, because with a 0.5 ns step decisions within 0.5 mV of the
+* trip point came out wrong.
 
 .control
   * search range, bottom-plate volts

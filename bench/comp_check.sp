@@ -12,14 +12,14 @@
 .param s2a = 0  s2b = 0  s2c = 0  s2d = 0  s2e = 0
 
 * ---------------------------------------------------------------- supplies
-* Each comparator has its own source, so its energy can be read. These two
-* have no series resistance: through 1 Ohm the current carried an error of
-* about 1 uA, from the node-voltage tolerance across the resistor.
+* Each comparator has its own source, so its energy can be read.
 
 vdd      vdd_src  0        {vdd}
 rdd      vdd_src  vdd      1
-vdd1     vdd1     0        {vdd}
-vdd2     vdd2     0        {vdd}
+vdd1     vdd1_src 0        {vdd}
+rdd1     vdd1_src vdd1     1
+vdd2     vdd2_src 0        {vdd}
+rdd2     vdd2_src vdd2     1
 vss      vss      0        0
 
 * ---------------------------------------------------------------- frame timing
@@ -55,7 +55,7 @@ vsum     sum_src  0        {vcm}
 rsum     sum_src  sum      1k                                  $ OTA output in reset, estimate
 
 xs1tn    inp1     smp      sum   vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.5 kOhm at ss_cold
-xs1tp    inp1     smp_b    sum   sum   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ well on the source side
+xs1tp    inp1     smp_b    sum   sum   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ helps at tt and ff, well at source
 xs1rn    inn1     smp      sum   vss   sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the top-plate switch
 xs1rp    inn1     smp_b    sum   sum   sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the top-plate switch
 
@@ -142,7 +142,7 @@ rvcm     vcm_src  vcm      500
 cvcm     vcm      vss      50f                                 $ vcm routing, estimate
 
 xs2tn    inp2     smp      vcm   vss   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ 5 kOhm at ss_cold
-xs2tp    inp2     smp_b    vcm   vcm   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ well on the source side
+xs2tp    inp2     smp_b    vcm   vcm   sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ helps at tt and ff, well at source
 
 vbot2    bot2_src 0        pwl(0 {vbase}
 +          45n {vbase}  46n {vbase+s2a}  110n {vbase+s2a}  111n {vbase}
@@ -303,7 +303,7 @@ xl2n     outn2    vss vss vdd vdd  outn2_l sky130_fd_sc_hd__inv_1
 * checked frame flips its latch. The trip point moves by up to 0.5 mV with
 * the time since the previous strobe, which is why each frame has its own.
 * A failed measure keeps its preset value and counts as a wrong decision.
-* Frames need the 50 ps step (see c1off).
+* The frames need the 50 ps time step, as in c1off.
 
 .control
   setplot const
