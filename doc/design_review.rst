@@ -65,10 +65,12 @@ The table gives each failing case, its severity, the fix and its coverage.
        conducts from about 0.7 to 1.0 V, and the PMOS to VREF is at its
        threshold.
      - serious
-     - Each PMOS to VREF has its n-well at VREF. The input and
-       amplifier-output gates keep both devices, with a switched well
-       (S2). The top, C_h and reset switches, which pass about 0.75 V, use
-       LVT NMOS devices. Every group is sized at ss_cold.
+     - Each PMOS to VREF has its n-well at VREF. The input gates of CDAC1
+       and the amplifier-output gates of CDAC2 are transmission gates whose
+       LVT PMOS sits on a switched well (S2). The top and C_h switches,
+       which pass about 0.75 V, pair an LVT NMOS with a PMOS whose well is
+       at vdda, and the reset switch is an LVT NMOS. Every group is sized
+       at ss_cold.
      - dc_linearity and wake_conversion at ss_cold; the on-resistance sweep
        is the make target ``ron``
    * - R5
