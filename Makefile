@@ -3,12 +3,13 @@
 # -----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIG  := signoff/colsar.toml
 COSIM   := build/cosim/colsar_cosim.so
 RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
-.PHONY: all cosim test conv8 signoff ron comp-check clean
+.PHONY: all cosim test conv8 signoff ron comp-check plots clean
 
 all: cosim
 
@@ -46,3 +47,15 @@ clean:
 
 comp-check:
 	$(SIGNOFF) sim $(CONFIG) comp_check --corner tt,ss_cold,ff_hot
+
+# Datasheet figures: doc/plots/*.png come from these runs and plots.py. The
+# frame deck runs on a copy of the benches in which $$ROOT is this folder.
+plots: cosim
+	rm -rf build/plots && mkdir -p build/plots/bench build/plots/spice
+	cp spice/*.sp build/plots/spice/
+	for deck in bench/*.sp doc/plots/frame_tt.sp; do \
+	    sed -e "s#\$$ROOT#$(CURDIR)#g" -e "s#\$$PDK_ROOT#$(PDK_ROOT)#g" $$deck > build/plots/bench/$$(basename $$deck); done
+	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/plots/bench/.spiceinit
+	cd build/plots/bench && ngspice -b -r ../frame_tt.raw frame_tt.sp > ../frame_tt.log
+	$(PYTHON) doc/plots/plots.py frame build/plots/frame_tt.raw
+	$(PYTHON) doc/plots/plots.py linearity build/signoff/colsar

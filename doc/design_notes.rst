@@ -3,13 +3,46 @@ colsar design notes
 =====================
 
 Each note records a failure met during design, its cause and the fix. Figures
-name the run that gave them and whether they come from the schematic, an
-extracted layout or the model.
+come from the schematic with estimated wire loads unless a note says
+otherwise, and name the bench that gave them.
 
-1. Simulation set-up
+1. Simulation cost
+==================
+
+One whole frame of the converter was timed first, with the five blocks as
+transistors, the switch drivers as sky130_fd_sc_hd cells at transistor level
+and the sequencer in d_cosim: 108 clocks (6.78 us) took 71.8 s of CPU at tt,
+or 10.6 s of CPU for each simulated microsecond (0.66 s a clock), on one
+ngspice thread with a 2 ns maximum step. The longest runs then measured as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - CPU (ngspice, tt)
+   * - conv8, dec8
+     - 18.3 us
+     - 192 to 212 s
+   * - wake (8 power-down cycles)
+     - 40.5 us
+     - 284 s
+   * - rastep, pdcur
+     - 6.3 to 6.5 us
+     - 56 to 61 s
+   * - c1off (one mismatch sample, 18 short transients)
+     - 
+     - about 10 s
+
+Power-down stretches are cheap, so the wake bench costs 7 s a microsecond.
+Every run stays well inside 15 minutes of one thread. The time of the whole
+sign-off run is given in section 7.
+
+2. Simulation set-up
 ====================
 
-1.1 Sequencer outputs wider than 31 bits
+2.1 Sequencer outputs wider than 31 bits
 ----------------------------------------
 
 ngspice's Verilator shim for d_cosim tests each output bit with ``1 << i`` on
@@ -20,7 +53,7 @@ which share one storage class and keep their declared order, and the
 Makefile compares the generated ``outputs.h`` and ``inputs.h`` with that
 order on every build.
 
-1.2 A second transient in one deck
+2.2 A second transient in one deck
 ----------------------------------
 
 A deck with a ``.control`` section that called ``run`` made ngspice run the
@@ -30,7 +63,7 @@ mid-frame and measured codes of other frames (code 63 for a 31 LSB input in a
 run on behavioural stand-ins). The converter decks now hold only ``.tran``,
 ``.meas`` and ``.save`` cards.
 
-1.3 Nodes with no DC path
+2.3 Nodes with no DC path
 -------------------------
 
 The middle node of each series half-unit and the floating top plates have
@@ -38,3 +71,194 @@ only capacitors on them, so the operating point failed and fell back to a
 transient one. ``rshunt=1e12`` in the configuration's ngspice options puts
 1 TOhm on every node. Its 1 pA/V is below the junction leakage of the
 switches on those nodes.
+
+2.4 Frame timing at 32 MHz
+--------------------------
+
+rst_n was released at a fixed 100 ns, which lands after the second rising
+clock edge at 16 MHz but after the third at 32 MHz. Frame 0 then started a
+clock later than the decks assumed, and fast8 read every code outside its
+dvalid strobe. The release is now at 1.6 clock periods, so frame 0 starts at
+36.5 periods at any clock rate.
+
+2.5 Comparator benches
+----------------------
+
+A 0.5 ns maximum step gave wrong comparator decisions within 0.5 mV of the
+trip point, so c1off and comp_check use 50 ps. Trapezoidal integration
+drifted the idle supply current by microamperes over microseconds, so the
+idle run of comp_check uses Gear. Inside ``.control``, ``>`` redirects output
+(comparisons use ``gt``), and vectors made with ``let`` vanish with each new
+run, so the offset search keeps its state in ``setplot const``.
+
+3. CDAC1 and CDAC2
+==================
+
+3.1 Input-gate well tied to the input
+-------------------------------------
+
+With the n-well of the input gates on vin (as planned), VIN = 0.1 V and the
+MSB group and half-unit A at VREF forward-biased the PMOS drain junction by
+0.9 V. The vingate bench read 38 to 171 mV of disturbance on the vin pin and
+2.4 to 13.8 uA from vref over the three corners. With the well on each bottom
+plate, VIN = 1.0 V and every group at VSS gave 109 to 253 mV. The input gates
+now share one n-well that is switched to vin while tracking and to vdda
+otherwise, and CDAC2's amplifier-output gates follow the same rule. vingate
+now reads at most 0.11 mV.
+
+3.2 Well pull-up
+----------------
+
+A 0.42/0.5 pull-up let each plate step dip the well by about 50 mV, which
+coupled 0.5 to 0.8 mV onto vin. The pull-up is 4/0.5 with a 0.2 pF PMOS
+decoupling capacitor on the well (0.1 mV). A 2/0.15 pull-up leaked about
+80 nA into the well and on into vin while tracking at ff_hot (0.79 mV of
+sampling error), so its length is 0.5 um.
+
+3.3 Switches to VSS and VREF
+----------------------------
+
+NMOS switches to VSS with a long channel drove the floating plates to -0.44 V
+for 30 ns when they opened, so they are of minimum size. PMOS switches to
+VREF at 0.25 um a unit left the top plates 0.44 mV from their final value at
+the strobe at ss_cold, where Vsg = 1.0 V is close to threshold. They are now
+0.5 um a unit (0.002 mV).
+
+3.4 Top and C_h switch injection
+--------------------------------
+
+At W = 10 the top-minus-ref injection gap reached 1.6 mV at ff_hot, because
+top sees C_DAC1 in series with the CDS node while the bottom plates still
+track, and ref sees C_h to ground. At W = 6 the gap is at most 0.89 mV.
+
+3.5 Top plates in power-down
+----------------------------
+
+Parking the bottom plates at VSS with the top and C_h switches open pulls a
+top plate that held a high code about 0.15 V below ground. The sequencer now
+keeps both switches closed in power-down, so the top plates share the
+summing node's capacitance and stay above 0.35 V.
+
+4. Comparators
+==============
+
+4.1 Hysteresis from the output latch
+------------------------------------
+
+NAND gates placed directly on the latch nodes loaded them differently in
+each held state and gave 0.6 mV of hysteresis. Each latch node now drives
+two isolation inverters ahead of the NAND latch.
+
+4.2 Kickback through the bottom-plate switches
+----------------------------------------------
+
+With a strong 8/0.15 tail, the kickback current through the resistance under
+the top plates, which C_h does not have, moved comparator 1's offset by
+33 uV/Ohm (10.9 mV at 300 Ohm). The 0.5/1 tail cuts this to 1.9 uV/Ohm at tt.
+
+4.3 Comparator 2 against the vcm pin
+------------------------------------
+
+The whole converter first showed comparator 2 deciding a +5.6 mV input as
+negative: as the tail turned on, the CDAC2 top plate (0.47 pF, floating)
+fell about 30 mV while inn, on the vcm pin through 500 Ohm, recovered. This
+gave 12 to 25 mV of systematic offset. inn is now held on a copy of the
+CDAC2 array while clk is high. A regular PMOS hold switch (threshold about
+0.9 V against 0.75 V of drive at ss_cold) left the held level up to 1 mV off,
+so it is an LVT PMOS (31 kOhm).
+
+4.4 Leakage
+-----------
+
+PMOS devices of L = 0.15 um with the supply across them leaked 52 nA/um at
+ff_hot, about 0.2 uA a comparator. At L = 0.25 um the leakage is
+0.015 nA/um.
+
+4.5 Offset margin
+-----------------
+
+A 24/0.5 pair gave 5.1 mV (|mean| + 3 sigma, 40 samples at ss_cold) against
+the 6 mV design gate. The 24/0.75 pair gives 3.83 mV in c1off.
+
+5. Residue amplifier
+====================
+
+5.1 Headroom and bias
+---------------------
+
+With VCM at 0.75 V, even an LVT input pair of W = 10 left the tail node
+about 0.1 V at ss_cold. An LVT pair of 30/0.5 in weak inversion gives
+0.18 V. A pin switch of W = 2 dropped 0.58 V at ss_cold with only 0.9 V of
+gate drive, so it is W = 6 (15 mV). The PMOS cascode diode was too weak
+(pcasc 0.04 V from its sources at ss_cold, current source in triode), and a
+1.5/4 diode gives 0.15 V.
+
+5.2 Mirror ratios
+-----------------
+
+Mirrors set by width (W = 2 against W = 16) were off by 30 % through the
+narrow-width shift of the threshold. Every mirror is now built from repeated
+identical units.
+
+5.3 Gain at the low end of the swing
+------------------------------------
+
+The NMOS cascode bias was too high, leaving 0.15 V on the cascode at
+out = 0.5 V, and the first cut reached 66.9 dB at ff_hot. A stronger cascode
+diode, 6.5 uA in the cascode branch, 12/1 cascodes and L = 2 sources raise
+the worst gain to 73.3 dB.
+
+5.4 Stability in reset without CDAC1
+------------------------------------
+
+Sinks of 8/2 put the mirror pole near 70 MHz, so they are 4/1. With CDAC2
+behind switches of 2 kOhm (tt) to 6 kOhm (ss_cold), the unity-gain reset loop
+crossed at 218 MHz with 39 degrees. Six units (318 fF) from sum to vss hold
+77 to 82 degrees there. On sum this costs the amplification bandwidth about
+9 %, against 20 % for the same capacitor on out, and the feedback factor
+falls from 0.099 to about 0.086.
+
+5.5 Reset switch injection
+--------------------------
+
+The reset switch alone put 1.6 to 3.9 mV on the output as it opened. A
+half-size dummy on rst_b brings this to 0.16 to 0.78 mV.
+
+6. Open items
+=============
+
+6.1 Comparator 1 kickback through the reference switches
+--------------------------------------------------------
+
+With the real CDAC1 driving comparator 1, the reference switches (about
+4.4 kOhm PMOS and 2.8 kOhm NMOS at ss_cold) add 1.0 to 3.3 mV of systematic
+offset over codes 0, 16 and 28, measured on a scratch bench that is not in
+the project. At ss_cold with code 28 the sum with the random part reaches
+about 6.9 mV, over the 6 mV design gate and inside the 10 mV limit. The c1off
+bench drives the top plates through 200 Ohm and does not see this part.
+Wider reference switches, or a matching series network under C_h, are the
+candidates; the PMOS width is bounded by its leakage in power-down.
+
+6.2 Systematic offset at the amplifier output
+---------------------------------------------
+
+rastep at tt reads an offset of -12.2 mV common to both steps (OTA offset,
+reset and top-switch injection) against the 15 mV stage-2 share of the
+redundancy, which also holds comparator 2's offset and the random OTA offset.
+
+6.3 Switching transients
+------------------------
+
+The switched well removes every static forward bias, but during an SAR
+handover (a fast NMOS falling against a slow PMOS rising) a rising bottom
+plate undershoots to -0.2 V for about 5 ns at ss_cold, and in CDAC2 the
+floating plates rise up to 0.22 V above vref during the 31 ns gap after the
+input gates open (scratch run at ff_hot). The junction currents at these
+voltages are negligible.
+
+7. CI run
+=========
+
+The whole ``signoff run signoff/colsar.toml -j 8`` on commit a92887c took
+9 min 8 s on 8 cores (56 min of CPU), within the 30 minute aim. The build of
+the sequencer for d_cosim adds about 15 s.

@@ -29,7 +29,30 @@ and the run that produced it. Every transistor figure comes from the
 schematic with estimated wire loads; nothing here is extracted yet. Rows that
 are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/colsar.toml` on commit
+a92887c, at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high)
+and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+
+| Row | Bench | Limit | Worst figure (corner) | Source |
+|---|---|---|---|---|
+| DC linearity, 8 inputs | conv8 | 1.5 LSB | 0.52 LSB (ff_hot) | schematic |
+| Residue error, 250 mV steps | rastep | 1.9 mV | 0.60 mV (tt) | schematic; the row asks for the extracted core, not drawn yet |
+| Comparator 1 offset, 40 seeds | c1off | 10 mV | 3.83 mV (ss_cold) | schematic |
+| Conversion 2 us after pd release | wake | 1.5 LSB | 0.48 LSB (tt) | schematic |
+| Power-down current at 85 C | pdcur | 5 uA | 0.0065 uA (ff_hot) | schematic |
+| Analog power at 500 kS/s | conv8 | 0.8 mW | 0.105 mW (tt) | schematic |
+| Main function, stage-1 levels | dec8 | 1.5 LSB | 0.30 LSB (tt) | schematic |
+| Amplifier loop phase margin | raloop | 60 deg | 75.2 deg (ff_hot) | schematic |
+| Bias wake-up | biaswake | 2 us | 0.30 us (ss_cold) | schematic |
+| Last code before power-down delivered | wake | 0 lost | 0 (all) | schematic |
+| vin pin disturbance during conversion | vingate | 0.5 mV | 0.11 mV (ss_cold) | schematic |
+| 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.34 LSB (tt) | schematic |
+| SNDR, DNL, model agreement | model | 56 dB, 0.7 LSB, 1 LSB | not built | model |
+| Sequencer bench, reset test, flow | logic, flow | 0 | not built | RTL |
+
+The datasheet (doc/datasheet.rst) has the pins, the frame timing and the
+figures, doc/design_review.rst the review findings and doc/design_notes.rst
+the failures met during design.
 
 ## 2. Quick start
 
@@ -40,7 +63,7 @@ make conv8      # builds the sequencer and converts the 8 inputs at typical, pri
 make test       # builds the sequencer and runs the measurement tests
 ```
 
-`make signoff` runs the whole sign-off (about FULL_RUN_MINUTES minutes on 8 cores), and
+`make signoff` runs the whole sign-off (about 9 minutes on 8 cores), and
 `.ci/run` does what CI does.
 
 ## 3. Tools
