@@ -37,7 +37,7 @@ follows.
 
 Power-down stretches are cheap, so the wake bench costs 7 s a microsecond.
 Every run stays well inside 15 minutes of one thread. The time of the whole
-sign-off run is given in section 7.
+sign-off run is given in section 8.
 
 2. Simulation set-up
 ====================
@@ -224,10 +224,24 @@ falls from 0.099 to about 0.086.
 The reset switch alone put 1.6 to 3.9 mV on the output as it opened. A
 half-size dummy on rst_b brings this to 0.16 to 0.78 mV.
 
-6. Open items
+6. Sequencer
+============
+
+6.1 Last code before power-down
+-------------------------------
+
+The plan cleared the pipeline-valid bit with pd_ana at k = 26, while stage 2
+still owed the code of that frame and delivered it at k = 7 of the flush. A
+scratch Icarus run of the sequencer with a behavioural converter, pd raised in
+eight successive frames, delivered 1 code with dvalid out of 9 owed with that
+rule, and all 9 once the bit was cleared only by its own strobe and by reset.
+The wake bench now ends every frame in power-down and counts codes that come
+without dvalid (row pd_entry_last_code, 0 at every corner).
+
+7. Open items
 =============
 
-6.1 Comparator 1 kickback through the reference switches
+7.1 Comparator 1 kickback through the reference switches
 --------------------------------------------------------
 
 With the real CDAC1 driving comparator 1, the reference switches (about
@@ -239,14 +253,14 @@ bench drives the top plates through 200 Ohm and does not see this part.
 Wider reference switches, or a matching series network under C_h, are the
 candidates; the PMOS width is bounded by its leakage in power-down.
 
-6.2 Systematic offset at the amplifier output
+7.2 Systematic offset at the amplifier output
 ---------------------------------------------
 
 rastep at tt reads an offset of -12.2 mV common to both steps (OTA offset,
 reset and top-switch injection) against the 15 mV stage-2 share of the
 redundancy, which also holds comparator 2's offset and the random OTA offset.
 
-6.3 Switching transients
+7.3 Switching transients
 ------------------------
 
 The switched well removes every static forward bias, but during an SAR
@@ -256,8 +270,8 @@ floating plates rise up to 0.22 V above vref during the 31 ns gap after the
 input gates open (scratch run at ff_hot). The junction currents at these
 voltages are negligible.
 
-7. CI run
-=========
+8. Sign-off run time
+====================
 
 The whole ``signoff run signoff/colsar.toml -j 8`` on commit a92887c took
 9 min 8 s on 8 cores (56 min of CPU), within the 30 minute aim. The build of
