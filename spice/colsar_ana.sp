@@ -34,7 +34,8 @@ xcomp2  top2 vcm c2clk_g c2_p c2_n vdda vss comp2
 
 * ---------------------------------------------------------------- stage 1 drivers
 
-* sampling gates: the transmission gates of all 32 units share one pair
+* sampling gates, 21 fF and 15 fF of transmission-gate gates; the strong pair
+* keeps the gate edges short, so both devices of each gate open together
 xd_smp1   smp1  vss vss vddd vddd smp1_g   sky130_fd_sc_hd__buf_4
 xd_smp1b  smp1  vss vss vddd vddd smp1_gb  sky130_fd_sc_hd__inv_4
 xd_tsw1   tsw1  vss vss vddd vddd tsw1_g   sky130_fd_sc_hd__buf_2
@@ -42,7 +43,7 @@ xd_tsw1b  tsw1  vss vss vddd vddd tsw1_gb  sky130_fd_sc_hd__inv_2
 xd_hsw1   hsw1  vss vss vddd vddd hsw1_g   sky130_fd_sc_hd__buf_2
 xd_hsw1b  hsw1  vss vss vddd vddd hsw1_gb  sky130_fd_sc_hd__inv_2
 
-* reference side of each group, active low
+* reference side of each group, active low, scaled with the PMOS width
 xd_dp14   dp1_4 vss vss vddd vddd dpb1_4   sky130_fd_sc_hd__inv_4
 xd_dp13   dp1_3 vss vss vddd vddd dpb1_3   sky130_fd_sc_hd__inv_2
 xd_dp12   dp1_2 vss vss vddd vddd dpb1_2   sky130_fd_sc_hd__inv_1
@@ -51,7 +52,7 @@ xd_dp10   dp1_0 vss vss vddd vddd dpb1_0   sky130_fd_sc_hd__inv_1
 xd_dp15   dp1_5 vss vss vddd vddd dpb1_5   sky130_fd_sc_hd__inv_1
 xd_dp16   dp1_6 vss vss vddd vddd dpb1_6   sky130_fd_sc_hd__inv_1
 
-* ground side of each group
+* ground side of each group, minimum NMOS gates
 xd_dn14   dn1_4 vss vss vddd vddd dn1_g4   sky130_fd_sc_hd__buf_4
 xd_dn13   dn1_3 vss vss vddd vddd dn1_g3   sky130_fd_sc_hd__buf_2
 xd_dn12   dn1_2 vss vss vddd vddd dn1_g2   sky130_fd_sc_hd__buf_1
@@ -60,10 +61,13 @@ xd_dn10   dn1_0 vss vss vddd vddd dn1_g0   sky130_fd_sc_hd__buf_1
 xd_dn15   dn1_5 vss vss vddd vddd dn1_g5   sky130_fd_sc_hd__buf_1
 xd_dn16   dn1_6 vss vss vddd vddd dn1_g6   sky130_fd_sc_hd__buf_1
 
+* comparator strobes, 9 fF and 14 fF of clock gates with a sharp edge
 xd_c1clk  c1clk vss vss vddd vddd c1clk_g  sky130_fd_sc_hd__clkbuf_4
 xd_c1     c1_p  vss vss vddd vddd c1       sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------- amplifier drivers
+
+* reset and power-down gates are under 10 fF each
 
 xd_rst    rst_amp vss vss vddd vddd rst_g  sky130_fd_sc_hd__buf_1
 xd_rstb   rst_amp vss vss vddd vddd rst_gb sky130_fd_sc_hd__inv_1

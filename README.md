@@ -75,6 +75,7 @@ make test       # builds the sequencer and runs the measurement tests
 | Verilator | Compiles the sequencer for d_cosim |
 | sky130A PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells (transistor level) |
 | Python 3 | Measurement code (`colsar/`) and its tests |
+| matplotlib (from PyPI) | The datasheet figures, `make plots` only |
 
 ## 4. Layout of the repository
 
