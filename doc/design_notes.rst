@@ -274,5 +274,6 @@ voltages are negligible.
 ====================
 
 The whole ``signoff run signoff/colsar.toml -j 8`` on commit a92887c took
-9 min 8 s on 8 cores (56 min of CPU), within the 30 minute aim. The build of
-the sequencer for d_cosim adds about 15 s.
+9 min 8 s on 8 cores (56 min of CPU), within the 30 minute aim. ``.ci/run``
+on a clean clone, with the build of the sequencer and the tests, took
+9 min 9 s, of which the sign-off run was 536 s.
