@@ -114,8 +114,8 @@ module colsar_seq (
 
   // ---------------------------------------------------------------- half-clock phase flags
 
-  // Each flag is one register on the falling edge, so a control that changes on both edges
-  // combines one rising-edge and one falling-edge register and never glitches.
+  // Each flag is one register on the falling edge, so every mid-clock edge of a
+  // switch control comes from a single register, not from a decode of k.
   logic fall7, fall8, fall17, fall25, fall26;
 
   always_ff @(negedge clk or negedge rsn)
