@@ -2,9 +2,10 @@
 colsar design notes
 =====================
 
-Each note records a failure met during design, its cause and the fix. Figures
-come from the schematic with estimated wire loads unless a note says
-otherwise, and name the bench that gave them.
+Each note records a failure met during design, its cause and the fix. Every
+figure comes from the schematic with estimated wire loads. A figure given
+with a bench name comes from that bench; the others come from scratch runs
+made while designing the block, which are not kept in the project.
 
 1. Simulation cost
 ==================
