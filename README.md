@@ -24,14 +24,13 @@ power-down sequence.
 
 ## 1. Results
 
-The table below gives each row of the specification with the latest figure
-and the run that produced it. Every transistor figure comes from the
-schematic with estimated wire loads; nothing here is extracted yet. Rows that
-are not met or not built yet are listed in `signoff/pending`, which CI prints.
-
-The figures below come from `signoff run signoff/colsar.toml` on commit
-a92887c, at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high)
-and ff_hot (ff, 1.98 V, 85 C, res and cap low).
+The table gives each row of the specification and of the project's own
+configuration, with the worst figure over the corners from
+`signoff run signoff/colsar.toml` on commit a92887c at tt (1.80 V, 27 C),
+ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
+res and cap low). Every transistor figure comes from the schematic with
+estimated wire loads, and nothing is extracted yet. Rows that are not met or
+not built yet are listed in `signoff/pending`, which CI prints.
 
 | Row | Bench | Limit | Worst figure (corner) | Source |
 |---|---|---|---|---|
