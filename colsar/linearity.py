@@ -62,11 +62,16 @@ def fit_line(inputs, codes):
     return mean_y - gain * mean_x, gain
 
 
+def residuals(inputs, codes):
+    """(code - best-fit line at each input, offset, gain)."""
+    offset, gain = fit_line(inputs, codes)
+    return [y - (offset + gain * x) for x, y in zip(inputs, codes)], offset, gain
+
+
 def code_error(inputs, codes):
     """(largest |residual|, offset, gain) after the best-fit line is removed."""
-    offset, gain = fit_line(inputs, codes)
-    residuals = [y - (offset + gain * x) for x, y in zip(inputs, codes)]
-    return max(abs(r) for r in residuals), offset, gain
+    left, offset, gain = residuals(inputs, codes)
+    return max(abs(r) for r in left), offset, gain
 
 
 def evaluate(bench, text):

@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from colsar.linearity import code_error, read_log  # noqa: E402
+from colsar.linearity import CODES, FULL_SCALE_V, read_log, residuals  # noqa: E402
 
 HERE = Path(__file__).parent
 TCLK = 62.5e-9
@@ -43,11 +43,10 @@ def linearity(folder):
     for corner, marker in (("tt", "o"), ("ss_cold", "s"), ("ff_hot", "^")):
         log = Path(folder) / "spec" / "conv8" / corner / "run.log"
         rows = read_log(log.read_text(errors="replace"))
-        inputs = [vin * 1024 for vin, _, _ in rows.values()]
-        codes = [code for _, code, _ in rows.values()]
-        error, offset, gain = code_error(inputs, codes)
-        residual = [c - (offset + gain * x) for x, c in zip(inputs, codes)]
-        axis.plot(inputs, residual, marker=marker, label=f"{corner} (worst {error:.2f} LSB)")
+        inputs = [vin / FULL_SCALE_V * CODES for vin, _, _ in rows.values()]
+        left, _, _ = residuals(inputs, [code for _, code, _ in rows.values()])
+        worst = max(abs(r) for r in left)
+        axis.plot(inputs, left, marker=marker, label=f"{corner} (worst {worst:.2f} LSB)")
     axis.axhline(1.5, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(-1.5, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input (LSB of 0.977 mV)")
