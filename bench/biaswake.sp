@@ -52,15 +52,15 @@ cout   out    0      30f
 * ---------------------------------------------------------------- analysis
 
 .control
-save v(out) v(ibias) i(vdda) i(vib) i(vcm) @m.xdut.xtail0.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(ibias) i(vdda) i(vib) i(vcm)
 tran 0.2n 4u
 let t = time
 let n = length(t)
 let vout = v(out)
-let idd = i(vdda)
 
-* the tail is eleven identical units
-let itail = 11*@m.xdut.xtail0.msky130_fd_pr__nfet_01v8[id]
+* The amplifier's whole vdda current stands for its bias, since only the
+* amplifier draws from vdda here and extraction renames its devices.
+let iamp = -i(vdda)
 
 * powered-down point, before the release
 meas tran vpin_pd find v(ibias) at=150n
@@ -70,13 +70,13 @@ meas tran icm_pd  find i(vcm)   at=150n
 let pd_ua = 1e6*(abs(idd_pd) + abs(iib_pd) + abs(icm_pd))
 echo "pd_ua = $&pd_ua"
 
-* last time that out leaves 1 mV or the tail 2 % of its final value
+* last time that out leaves 1 mV or the vdda current 2 % of its final value
 let vfin = vout[n-1]
-let ifin = itail[n-1]
+let ifin = iamp[n-1]
 let i = n - 1
 let bad = 0
 while (i > 0) & (bad = 0)
-  if (abs(vout[i] - vfin) > 1e-3) | (abs(itail[i] - ifin) > 0.02*abs(ifin))
+  if (abs(vout[i] - vfin) > 1e-3) | (abs(iamp[i] - ifin) > 0.02*abs(ifin))
     let bad = 1
   else
     let i = i - 1
@@ -86,10 +86,8 @@ let tset = t[i+1]
 let settle_us = (tset - 200n)*1e6
 
 * figures after the wake
-let itail_ua = 1e6*ifin
-let idd_ua = -1e6*idd[n-1]
+let idd_ua = 1e6*ifin
 echo "out_v = $&vfin"
-echo "itail_ua = $&itail_ua"
 echo "idd_ua = $&idd_ua"
 
 * a wake that has not held for the last microsecond prints nothing

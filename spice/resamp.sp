@@ -31,37 +31,23 @@ xbn_dio    ncasc    ncasc    vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L
 
 xinp       fold_m   vcm      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
 xinn       fold_o   sum      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
-xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail5     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail6     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail7     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail8     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail9     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
-xtail10    tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 26 uA in all
+xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
+xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
+xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
+xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
+xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
 
 * ---------------------------------------------------------------- folded cascode
 
-* pmos sources, 20 uA a side
+* pmos sources, 10 uA a side
 xsrcm0     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
 xsrcm1     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
 xsrcm2     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
 xsrcm3     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrcm4     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrcm5     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrcm6     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrcm7     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
 xsrco0     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
 xsrco1     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
 xsrco2     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
 xsrco3     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrco4     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrco5     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrco6     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrco7     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
 
 * cascodes
 xpcm       mirror   pcasc    fold_m   vdd  sky130_fd_pr__pfet_01v8     W=8     L=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ short L keeps the fold pole high
