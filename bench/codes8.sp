@@ -3,6 +3,7 @@
 * -----------------------------------------------------------------------------
 * Input n (parameter vN) is applied at k = 16 of frame n-1 and held through
 * the sampling of frame n. Code n comes with dvalid during k = 7 of frame n+1.
+* The including deck joins comparator 1 to the sequencer or forces it.
 
 .param tin = {t0 - 16*tclk}
 
@@ -12,7 +13,6 @@ vin_s  vin_src 0 pwl(0 {v0}
 +   {tin+5*tfr} {v4} {tin+5*tfr+1n} {v5}   {tin+6*tfr} {v5} {tin+6*tfr+1n} {v6}
 +   {tin+7*tfr} {v6} {tin+7*tfr+1n} {v7})
 vpd_s  pd_src  0 0
-vc1_j  c1      c1_seq  0
 
 .param tstop = {t0 + 8*tfr + 8*tclk}
 .tran 2n {tstop}

@@ -17,6 +17,7 @@ vdda_s   vdda_src  0  {vdd}
 rvdda    vdda_src  vdda  1
 vddd_s   vddd_src  0  {vdd}
 rvddd    vddd_src  vddd  1
+vlog_s   vlogic    0  {vdd}
 vref_s   vref_src  0  1.0
 rvref    vref_src  vref  20
 vcm_s    vcm_src   0  0.75
@@ -46,9 +47,11 @@ vrst_s   rst_src   0  pwl(0 0 {1.6*tclk} 0 {1.6*tclk + 1n} {vdd})
 rpd      pd_src    pd_pad   50
 rrst     rst_src   rst_pad  50
 
-xb_clk   clk_pad   0 0 vddd vddd clk_in  sky130_fd_sc_hd__clkbuf_2
-xb_rst   rst_pad   0 0 vddd vddd rst_in  sky130_fd_sc_hd__buf_1
-xb_pd    pd_pad    0 0 vddd vddd pd_in   sky130_fd_sc_hd__buf_1
+* The input buffers stand for the sequencer's input cells and run from their
+* own supply, so vddd carries only the switch drivers of the macro.
+xb_clk   clk_pad   0 0 vlogic vlogic clk_in  sky130_fd_sc_hd__clkbuf_2
+xb_rst   rst_pad   0 0 vlogic vlogic rst_in  sky130_fd_sc_hd__buf_1
+xb_pd    pd_pad    0 0 vlogic vlogic pd_in   sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------- sequencer
 

@@ -10,6 +10,8 @@ colsar conv8 bench
 .include colsar_tb.sp
 .include codes8.sp
 
+vc1_j  c1  c1_seq  0
+
 * ---------------------------------------------------------------- analog power
 
 * vdda, vref, vcm and the ibias pin over the eight steady frames
@@ -20,5 +22,9 @@ colsar conv8 bench
 .meas tran v_supply find v(vdda_src) at={t0}
 .meas tran power_mw param='-1e3*(v_supply*i_vdda + 1.0*i_vref + 0.75*i_vcm) + 1e3*v_supply*i_bias'
 
-.save i(vdda_s) i(vref_s) i(vcm_s) i(vib_m) v(vdda_src)
+* switch drivers on vddd, stated beside the analog power
+.meas tran i_vddd   avg i(vddd_s) from={t0} to={t0 + 8*tfr}
+.meas tran vddd_uw  param='-1e6*v_supply*i_vddd'
+
+.save i(vdda_s) i(vref_s) i(vcm_s) i(vib_m) i(vddd_s) v(vdda_src)
 .end

@@ -9,4 +9,6 @@ colsar dec8 bench
 
 .include colsar_tb.sp
 .include codes8.sp
+
+vc1_j  c1  c1_seq  0
 .end

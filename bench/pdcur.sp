@@ -27,5 +27,9 @@ vpd_s  pd_src  0 pwl(0 0 {t0 + 5.37*tclk} 0 {t0 + 5.37*tclk + 1n} {vdd})
 .meas tran pd_ana find v(pd_ana) at={tstop - 2u}
 .meas tran i_ua   param='1e6*(abs(i_vdda) + abs(i_vref) + abs(i_vcm) + abs(i_bias))'
 
-.save i(vdda_s) i(vref_s) i(vcm_s) i(vib_m) v(pd_ana)
+* switch drivers on vddd, stated beside the analog current
+.meas tran i_vddd   avg i(vddd_s) from={tstop - 2u} to={tstop}
+.meas tran vddd_ua  param='-1e6*i_vddd'
+
+.save i(vdda_s) i(vref_s) i(vcm_s) i(vib_m) i(vddd_s) v(pd_ana)
 .end

@@ -6,6 +6,8 @@ colsar wake bench
 * k = 26 and its code is delivered by the stage-2 flush at tfc + 39 tclk. pd is
 * released dc clocks after entry, at a phase between clock edges, and the next
 * frame starts 32 clocks after the first rising edge that follows the release.
+* Cycle 3 stays powered down for 330 clocks (20.6 us), as in a line blanking,
+* so the bias nodes reach their powered-down levels before the wake.
 
 .param tclk = 62.5n
 
@@ -19,7 +21,7 @@ vc1_j  c1  c1_seq  0
 .param d0 = 2    f0 = 0.12
 .param d1 = 6    f1 = 0.25
 .param d2 = 13   f2 = 0.38
-.param d3 = 20   f3 = 0.5
+.param d3 = 330  f3 = 0.5
 .param d4 = 3    f4 = 0.63
 .param d5 = 9    f5 = 0.75
 .param d6 = 30   f6 = 0.88

@@ -8,7 +8,9 @@ the best-fit offset and gain, and prints the largest remaining code error.
 
 LOG defaults to $SIGNOFF_DIR/run.log. Only the wake bench may lose a code (it
 counts them in lost_codes); on every other bench a code without its dvalid
-strobe is a failed conversion, and the script exits with an error.
+strobe is a failed conversion, and the script exits with an error. Frames that
+the bench marks with forced_N = 1 had their stage-1 decisions forced: they are
+judged against the line fitted to the other frames and take no part in the fit.
 """
 
 import math
@@ -19,7 +21,7 @@ from pathlib import Path
 
 FULL_SCALE_V = 1.0
 CODES = 1024
-LINE = re.compile(r"^\s*(vin|code|valid)_(\d+)\s*=\s*(\S+)", re.M)
+LINE = re.compile(r"^\s*(vin|code|valid|forced)_(\d+)\s*=\s*(\S+)", re.M)
 LOSSY = {"wake"}
 
 
@@ -28,7 +30,7 @@ class BenchError(Exception):
 
 
 def read_log(text):
-    """{index: (vin, code, valid)} from the 'name_N = value' lines of a bench log."""
+    """{index: (vin, code, valid, forced)} from the 'name_N = value' lines of a bench log."""
     found = {}
     for kind, index, word in LINE.findall(text):
         try:
@@ -47,7 +49,8 @@ def read_log(text):
         missing = {"vin", "code", "valid"} - found[index].keys()
         if missing:
             raise BenchError(f"conversion {index} has no {', '.join(sorted(missing))}")
-    return {index: (row["vin"], row["code"], row["valid"]) for index, row in found.items()}
+    return {index: (row["vin"], row["code"], row["valid"], row.get("forced", 0.0) > 0.5)
+            for index, row in found.items()}
 
 
 def fit_line(inputs, codes):
@@ -62,9 +65,12 @@ def fit_line(inputs, codes):
     return mean_y - gain * mean_x, gain
 
 
-def residuals(inputs, codes):
-    """(code - best-fit line at each input, offset, gain)."""
-    offset, gain = fit_line(inputs, codes)
+def residuals(inputs, codes, fitted=None):
+    """(code - best-fit line at each input, offset, gain). With fitted, a list of
+    flags, the line is fitted to the flagged conversions only."""
+    fitted = fitted or [True] * len(inputs)
+    chosen = [(x, y) for x, y, use in zip(inputs, codes, fitted) if use]
+    offset, gain = fit_line([x for x, _ in chosen], [y for _, y in chosen])
     return [y - (offset + gain * x) for x, y in zip(inputs, codes)], offset, gain
 
 
@@ -77,14 +83,20 @@ def code_error(inputs, codes):
 def evaluate(bench, text):
     """The figures of one bench run, as {name: value}."""
     rows = read_log(text)
-    kept = [(vin, code) for vin, code, valid in rows.values() if valid > 0.5]
+    kept = [(vin / FULL_SCALE_V * CODES, code, forced)
+            for vin, code, valid, forced in rows.values() if valid > 0.5]
     lost = len(rows) - len(kept)
     if lost and bench not in LOSSY:
-        missing = [index for index, (_, _, valid) in rows.items() if valid <= 0.5]
+        missing = [index for index, (_, _, valid, _) in rows.items() if valid <= 0.5]
         raise BenchError(f"conversions {missing} came without dvalid")
-    inputs = [vin / FULL_SCALE_V * CODES for vin, _ in kept]
-    error, offset, gain = code_error(inputs, [code for _, code in kept])
-    return {"err_lsb": error, "offset_lsb": offset, "gain": gain, "lost_codes": lost}
+    left, offset, gain = residuals([x for x, _, _ in kept], [code for _, code, _ in kept],
+                                   [not forced for _, _, forced in kept])
+    figures = {"err_lsb": max(abs(r) for r in left), "offset_lsb": offset, "gain": gain,
+               "lost_codes": lost}
+    forced = [abs(r) for r, (_, _, is_forced) in zip(left, kept) if is_forced]
+    if forced:
+        figures["forced_err_lsb"] = max(forced)
+    return figures
 
 
 def main(argv):

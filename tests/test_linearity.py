@@ -13,13 +13,15 @@ from colsar.linearity import BenchError, code_error, evaluate, read_log
 CASES = Path(__file__).parent / "cases"
 
 
-def log_of(vins, codes, valids=None):
+def log_of(vins, codes, valids=None, forced=()):
     valids = valids or [1.0] * len(vins)
     lines = []
     for index, (vin, code, valid) in enumerate(zip(vins, codes, valids)):
         lines += [f"code_{index}              =  {code:.6e}",
                   f"valid_{index}             =  {valid:.6e}",
                   f"vin_{index}               =  {vin:.6e}"]
+        if index in forced:
+            lines.append(f"forced_{index}            =  1.000000e+00")
     return "\n".join(lines) + "\n"
 
 
@@ -71,6 +73,52 @@ class KnownAnswer(unittest.TestCase):
         self.assertLess(figures["err_lsb"], 0.5)
         self.assertAlmostEqual(figures["gain"], 1.0, delta=0.002)
         self.assertEqual(figures["lost_codes"], 0)
+
+
+class ForcedFrames(unittest.TestCase):
+
+    # Four free frames on the line 5 + 0.98 x, four forced frames at the same
+    # inputs. The log prints volts to seven digits, hence four places.
+    inputs = [98.5, 125.5, 834.5, 861.5]
+
+    def codes_with(self, bumps):
+        line = [5.0 + 0.98 * x for x in self.inputs]
+        return line + [y + b for y, b in zip(line, bumps)]
+
+    def figures(self, bumps):
+        vins = [x / 1024 for x in self.inputs] * 2
+        return evaluate("redund", log_of(vins, self.codes_with(bumps), forced=(4, 5, 6, 7)))
+
+    def test_forced_frames_take_no_part_in_the_fit(self):
+        figures = self.figures([2.0, 2.0, 2.0, 2.0])
+        self.assertAlmostEqual(figures["offset_lsb"], 5.0, places=4)
+        self.assertAlmostEqual(figures["gain"], 0.98, places=6)
+        self.assertAlmostEqual(figures["err_lsb"], 2.0, places=4)
+        self.assertAlmostEqual(figures["forced_err_lsb"], 2.0, places=4)
+
+    def test_worst_forced_frame_is_picked_in_either_order(self):
+        for bumps in ([1.0, -3.0, 0.0, 0.5], [0.5, 0.0, -1.0, 3.0]):
+            figures = self.figures(bumps)
+            self.assertAlmostEqual(figures["forced_err_lsb"], 3.0, places=4)
+            self.assertAlmostEqual(figures["err_lsb"], 3.0, places=4)
+
+    def test_unforced_bench_has_no_forced_figure(self):
+        vins = [0.03 + 0.13 * n for n in range(8)]
+        figures = evaluate("conv8", log_of(vins, [round(v * 1024 - 0.5) for v in vins]))
+        self.assertNotIn("forced_err_lsb", figures)
+
+    def test_too_few_free_frames_fail(self):
+        vins = [x / 1024 for x in self.inputs] * 2
+        text = log_of(vins, self.codes_with([0.0] * 4), forced=(2, 3, 4, 5, 6, 7))
+        with self.assertRaisesRegex(BenchError, "at least three conversions"):
+            evaluate("redund", text)
+
+    def test_garbled_flag_fails(self):
+        vins = [x / 1024 for x in self.inputs] * 2
+        text = log_of(vins, self.codes_with([0.0] * 4), forced=(4, 5, 6, 7))
+        text = text.replace("forced_6            =  1.000000e+00", "forced_6            =  failed")
+        with self.assertRaisesRegex(BenchError, "forced_6 reads 'failed'"):
+            read_log(text)
 
 
 class BadInput(unittest.TestCase):

@@ -43,8 +43,8 @@ def linearity(folder):
     for corner, marker in (("tt", "o"), ("ss_cold", "s"), ("ff_hot", "^")):
         log = Path(folder) / "spec" / "conv8" / corner / "run.log"
         rows = read_log(log.read_text(errors="replace"))
-        inputs = [vin / FULL_SCALE_V * CODES for vin, _, _ in rows.values()]
-        left, _, _ = residuals(inputs, [code for _, code, _ in rows.values()])
+        inputs = [vin / FULL_SCALE_V * CODES for vin, _, _, _ in rows.values()]
+        left, _, _ = residuals(inputs, [code for _, code, _, _ in rows.values()])
         worst = max(abs(r) for r in left)
         axis.plot(inputs, left, marker=marker, label=f"{corner} (worst {worst:.2f} LSB)")
     axis.axhline(1.5, color="grey", linestyle="--", linewidth=0.8)
