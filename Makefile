@@ -5,11 +5,12 @@
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
 CONFIG  := signoff/colsar.toml
 COSIM   := build/cosim/colsar_cosim.so
 RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
-.PHONY: all cosim test conv8 signoff ron comp-check plots clean
+.PHONY: all cosim test conv8 signoff ron mismatch crossings comp-check plots clean
 
 all: cosim
 
@@ -41,6 +42,15 @@ signoff: cosim
 # Recorded design sweeps, outside CI
 ron:
 	$(SIGNOFF) sim $(CONFIG) ron --corner ss_cold
+
+# Whole converter with ten fixed mismatch seeds at the two extreme corners
+mismatch: cosim
+	$(SIGNOFF) sim $(CONFIG) dec8 redund --corner ss_cold,ff_hot --samples 10 -j $(JOBS) --out build/mismatch
+
+# Each block's shortest bench, and conv8, at the crossings of the specified ranges
+crossings: cosim
+	$(SIGNOFF) sim sweeps/crossings.toml c1off comp_check vingate raloop biaswake rastep conv8 \
+	    --corner ss_cold_rc_low,ff_hot_low_supply --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build
