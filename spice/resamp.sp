@@ -31,11 +31,12 @@ xbn_dio    ncasc    ncasc    vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L
 
 xinp       fold_m   vcm      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
 xinn       fold_o   sum      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
-xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
-xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
-xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
-xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
-xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 12.5 uA in all
+xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
+xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
+xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
+xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
+xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
+xtail5     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
 
 * ---------------------------------------------------------------- folded cascode
 
