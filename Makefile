@@ -3,15 +3,18 @@
 # -----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIG  := signoff/colsar.toml
 COSIM   := build/cosim/colsar_cosim.so
 RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
-.PHONY: all cosim test conv8 signoff ron comp-check plots clean
+LAYOUT  := build/layout/resamp.gds
 
-all: cosim
+.PHONY: all cosim layout test conv8 signoff ron comp-check plots clean
+
+all: cosim layout
 
 # ---------------------------------------------------------------- sequencer for d_cosim
 
@@ -27,9 +30,18 @@ $(COSIM): $(RTL)
 	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,ctl_a,29,0)' 'VL_DATA(,ctl_b,28,0)' \
 	    | cmp - build/cosim/colsar_cosim_obj_dir/outputs.h
 
+# ---------------------------------------------------------------- drawn residue amplifier
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/resamp.py
+	$(PYTHON_EXE) layout/resamp.py
+
 # ---------------------------------------------------------------- tests and benches
 
-test: cosim
+# CI builds only cosim and test before sign-off, and signoff/resamp.toml reads
+# the GDS, so the layout is built here too.
+test: cosim layout
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 conv8: cosim
