@@ -12,7 +12,7 @@ RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
 LAYOUT  := build/layout/resamp.gds
 
-.PHONY: all cosim layout test conv8 signoff ron comp-check plots clean
+.PHONY: all cosim layout layout-plot test conv8 signoff ron comp-check plots clean
 
 all: cosim layout
 
@@ -36,6 +36,10 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/resamp.py
 	$(PYTHON_EXE) layout/resamp.py
+
+# doc/plots/resamp_layout.png is committed; remake it after a layout change.
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) doc/plots/resamp_layout.py
 
 # ---------------------------------------------------------------- tests and benches
 
