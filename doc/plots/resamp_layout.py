@@ -40,5 +40,5 @@ for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
 view.max_hier()
 view.zoom_box(box.enlarged(1.0, 1.0))
-view.save_image(PNG, 420, 820)
+view.save_image(PNG, 560, 1100)
 print(f"wrote {PNG}, {os.path.getsize(PNG) // 1024} kB")
