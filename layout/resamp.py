@@ -146,7 +146,7 @@ def shared_nets(fingers, drain, source):
     return nets
 
 
-def island(x, y, w, lengths, nets, gates, bars, to, picks=(), tie=None, sd=SD):
+def island(x, y, w, lengths, nets, gates, bars, to, picks=(), tie=None):
     """One diffusion with its gates, contacts, gate bars and m1 straps.
 
     bars: gate net to "top" or "bot". to: net to track, or None for no strap.
@@ -156,11 +156,11 @@ def island(x, y, w, lengths, nets, gates, bars, to, picks=(), tie=None, sd=SD):
     lengths = lengths if isinstance(lengths, list) else [lengths] * len(gates)
     sd_x, gate_x = [x], []
     for length in lengths:
-        gate_x.append(sd_x[-1] + sd)
+        gate_x.append(sd_x[-1] + SD)
         sd_x.append(gate_x[-1] + length)
-    end, top = sd_x[-1] + sd, y + w
+    end, top = sd_x[-1] + SD, y + w
     rect("diff", x, y, end, top)
-    info = {"x": x, "end": end, "y": y, "top": top, "sd": [s + sd / 2 for s in sd_x], "bars": {}}
+    info = {"x": x, "end": end, "y": y, "top": top, "sd": [s + SD / 2 for s in sd_x], "bars": {}}
     bars = {gates[0]: tie} if tie else bars
 
     # gate bars
@@ -345,7 +345,7 @@ p = [dummy(1.0, Y_P, W_PAIR, 0.5, "vss", "t1.vss"),
      island(19.1, p_top - 0.84, 0.84, 0.15, ["sum", "sum"], ["rst_b"], {"rst_b": "bot"},
             to("t1", "rst_b", sum=None), [("rst_b", ("gate", 0))]),
      island(20.3, p_top - 1.68, 1.68, 0.15, ["sum", "out"], ["rst"], {"rst": "bot"},
-            to("t1", "out", "rst", sum=None), [("rst", ("sd", 0))], sd=0.6)]
+            to("t1", "out", "rst", sum=None), [("rst", ("sd", 0))])]
 
 # summing node over the pair: its gate bar, the switch drains, one m1 strap
 _, _, sum_y, sum_start, _ = p[1]["bars"]["sum"]
