@@ -405,7 +405,7 @@ link_top = row_y[1] + UNIT + GAP / 2
 link_bottom = row_y[3] + 0.8
 link_x = column_x[0] + 1.6
 for (r, c), unit in kind.items():
-    cx, cy = centre(r, c)
+    cx = centre(r, c)[0]
     if unit == "S":
         pad_y = row_y[r] + (UNIT - 0.8 if r < 2 else 0.8)
         for dx in (-0.3, 0.3):
