@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 JOBS    ?= $(shell nproc)
@@ -10,9 +11,11 @@ CONFIG  := signoff/colsar.toml
 COSIM   := build/cosim/colsar_cosim.so
 RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
-.PHONY: all cosim test conv8 signoff ron mismatch crossings comp-check plots clean
+LAYOUT  := build/layout/resamp.gds
 
-all: cosim
+.PHONY: all cosim layout layout-plot test conv8 signoff ron mismatch crossings comp-check plots clean
+
+all: cosim layout
 
 # ---------------------------------------------------------------- sequencer for d_cosim
 
@@ -28,27 +31,38 @@ $(COSIM): $(RTL)
 	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,ctl_a,29,0)' 'VL_DATA(,ctl_b,28,0)' \
 	    | cmp - build/cosim/colsar_cosim_obj_dir/outputs.h
 
+# ---------------------------------------------------------------- drawn residue amplifier
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/resamp.py
+	$(PYTHON_EXE) layout/resamp.py
+
+# doc/plots/resamp_layout.png is committed; remake it after a layout change.
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) doc/plots/resamp_layout.py
+
 # ---------------------------------------------------------------- tests and benches
 
 test: cosim
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-conv8: cosim
+conv8: cosim layout
 	$(SIGNOFF) sim $(CONFIG) conv8 --corner tt
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+signoff: cosim layout
+	for config in $(CONFIG) signoff/resamp.toml; do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 # Recorded design sweeps, outside CI
 ron:
 	$(SIGNOFF) sim $(CONFIG) ron --corner ss_cold
 
 # Whole converter with ten fixed mismatch seeds at the two extreme corners
-mismatch: cosim
+mismatch: cosim layout
 	$(SIGNOFF) sim $(CONFIG) dec8 redund --corner ss_cold,ff_hot --samples 10 -j $(JOBS) --out build/mismatch
 
 # Each block's shortest bench, and conv8, at the crossings of the specified ranges
-crossings: cosim
+crossings: cosim layout
 	$(SIGNOFF) sim sweeps/crossings.toml c1off comp_check vingate raloop biaswake rastep conv8 \
 	    --corner ss_cold_rc_low,ff_hot_low_supply --samples 0 -j $(JOBS) --out build/crossings
 
