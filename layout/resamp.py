@@ -26,7 +26,7 @@ OUT = "build/layout/resamp.gds"
 PAIR = "AA BB BB AA AA BB BB AA"
 
 # bias mirror, 4/2, gate nbias, source vss: T xtail, D xdio, P xbp_src
-NBIAS = "TDDTTDDTTP"
+NBIAS = "PTTDDTTDDTT"
 
 # PMOS sources, 4/2, gate pbias, source vdd: M xsrcm, O xsrco, P xbp_dio, N xbn_src
 SOURCES = "PMMOOOOMMN"
@@ -288,8 +288,8 @@ n2 = [island(0.9, Y_N2, 4, 2, ["vss", "pcasc"], ["nbias"], {"nbias": "top"},
       dummy(4.0, Y_N2, 4, 2, "vss", "bot.vss"),
       island(7.1, Y_N2, 4, 2, nbias_nets, ["nbias"] * len(NBIAS), {"nbias": "top"},
              to("t4", "tail", "nbias", "pbias", vss="bot.vss"), [("nbias", ("sd", 1)), ("nbias", ("sd", 7))]),
-      dummy(31.26, Y_N2, 4, 2, "vss", "bot.vss"),
-      island(34.5, Y_N2, 3, 0.15, ["nbias", "ibias", "nbias"], ["pd_b", "pd_b"], {"pd_b": "top"},
+      dummy(33.6, Y_N2, 4, 2, "vss", "bot.vss"),
+      island(36.84, Y_N2, 3, 0.15, ["nbias", "ibias", "nbias"], ["pd_b", "pd_b"], {"pd_b": "top"},
              to("t4", "nbias", "ibias", "pd_b"), [("pd_b", "right")])]
 
 # NMOS cascodes, wide-swing mirror, clamps, ncasc diode
