@@ -9,7 +9,9 @@ The architecture was reviewed before design work by working concrete cases
 through it by hand: headroom, range, stability and start-up at the worst
 corner, the sequencer's mode changes, the budgets and the CPU time of the
 longest runs. A second reading of the plan and the specification added two
-more cases (S1 and S2). Each finding that held is listed below with the fix
+more cases (S1 and S2). The first working converter was then read as netlists
+and waveforms and rerun on cases that its benches never used, which gave
+L1 to L6. Each finding that held is listed below with the fix
 that the design carries and the bench or run that covers it. A bench named
 here runs in CI through ``signoff run`` unless it is marked as a make target.
 
@@ -131,6 +133,64 @@ The table gives each failing case, its severity, the fix and its coverage.
        gates of CDAC2 follow the same rule.
      - vin_gate_well (vingate, VIN = 0.1 V with groups at VREF and
        VIN = 1.0 V with groups at VSS)
+   * - L1
+     - The comparator 1 offset bench drove the top plates through 200 Ohm,
+       while in the converter they reach ground only through the CDAC1
+       reference switches and C_h went straight to vss. The kickback then
+       left i R on the top plates alone, 1.0 to 3.3 mV of code-dependent
+       offset and about 6.9 mV with the random part at ss_cold, over the
+       6 mV design gate, and the bench could not see it.
+     - serious
+     - C_h is a copy of the CDAC1 array, each group behind a copy of its
+       own group's reference switch, and the reference switches are sized
+       for one resistance a unit. c1off drives comparator 1 from the real
+       CDAC1 with its drivers.
+     - comp1_offset (c1off at trial code 28, 40 seeds at ss_cold), the
+       project rows comparator1_offset_low (trial code 1) and
+       comparator1_offset_gate (6 mV)
+   * - L2
+     - No row held the redundancy. A change of offsets or injection could
+       use up the 16 codes unseen, since dec8 straddles the stage-1 levels
+       and never reaches the edges of the stage-2 window.
+     - moderate
+     - The redund bench forces the stage-1 decisions 13.5 codes wrong at
+       both edges of the window, in both directions, and converts the same
+       inputs with real decisions.
+     - redundancy (every corner), and the make target ``mismatch`` with
+       ten seeds at ss_cold and ff_hot
+   * - L3
+     - The comparator 1 noise (1.5 mV at 3 sigma) and the amplifier noise
+       in amplification (0.10 mV at the input) were budgeted but never
+       estimated.
+     - moderate
+     - Both are estimated from .noise at every corner. The amplifier's
+       tail went from five to six units to keep its estimate inside the
+       budget at the same supply current.
+     - comparator1_noise (c1noise), amplifier_noise (ranoise), both
+       estimates from .noise
+   * - L4
+     - The wake bench powered down for at most 30 clocks, so the bias
+       nodes never reached their powered-down levels before a wake.
+     - moderate
+     - One of the eight cycles of the wake bench powers down for 330
+       clocks (20.6 us), as in a line blanking.
+     - wake_conversion and pd_entry_last_code (wake)
+   * - L5
+     - The power figures left out vddd, which carries the switch drivers.
+     - minor
+     - conv8 and pdcur print the vddd figures, and the datasheet states
+       them beside the analog power and the power-down current. The bench
+       input buffers run from a supply of their own.
+     - conv8.vddd_uw and pdcur.vddd_ua (printed, judged by no row)
+   * - L6
+     - The comparator strobes are the AND of a flip-flop and the inverted
+       clock. In a synthesised sequencer that gate can glitch, and the flow
+       cannot time it as a clock.
+     - minor
+     - Not fixed yet. The strobes will go through a clock-gating cell or be
+       constrained as generated clocks when the sequencer is taken through
+       the flow.
+     - nothing yet (the flow is listed in signoff/pending)
 
 3. Not shown either way
 =======================
