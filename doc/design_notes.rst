@@ -225,6 +225,149 @@ falls from 0.099 to about 0.086.
 The reset switch alone put 1.6 to 3.9 mV on the output as it opened. A
 half-size dummy on rst_b brings this to 0.16 to 0.78 mV.
 
+5.6 Bias current
+----------------
+
+The first cut crossed at about 5 MHz in amplification, where the residue
+error needs about 1.8 MHz, and the OTA took about 86 of the 105 uW of
+analog power. Its current was lowered to the least that keeps 25 % margin
+on residue_settling (at most 1.425 mV) and on residue_amp_phase_margin (at
+least 75 degrees) at tt, ss_cold and ff_hot. Each row of the table comes
+from ``signoff sim signoff/colsar.toml raloop rastep --corner
+tt,ss_cold,ff_hot`` on a copy of the schematic with that many 2.5 uA units.
+The supply current is set by the source units alone, since the tail
+current flows through them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail units
+     - Source units a side
+     - vdda current
+     - rastep err_mv, worst
+     - raloop pm_deg, worst
+   * - 11
+     - 8
+     - 47.5 uA
+     - 0.60 (tt)
+     - 75.2 (ff_hot)
+   * - 7
+     - 5
+     - 32.5 uA
+     - 0.71 (ff_hot)
+     - 76.9 (ff_hot)
+   * - 5
+     - 4
+     - 27.5 uA
+     - 0.63 (ss_cold)
+     - 80.0 (ff_hot)
+   * - 4
+     - 3
+     - 22.5 uA
+     - 2.03 (ss_cold), fails
+     - 79.3 (ff_hot)
+   * - 3
+     - 3
+     - 22.5 uA
+     - 6.14 (ss_cold), fails
+     - 83.2 (ff_hot)
+
+Four source units a side (27.5 uA from vdda with the bias branches) were
+kept. The tail was then raised to six units for the noise (section 5.7).
+
+5.7 Noise in amplification
+--------------------------
+
+With five tail units the ranoise estimate was 0.115 mV at ff_hot against
+the 0.10 mV budget. The wide-swing mirror sinks gave about 43 % of the
+noise power and the input pair about 33 %. The sinks' contribution scales
+with their transconductance over the pair's, and every change to the sinks
+that lowered it also lowered the mirror pole, which sets the phase margin
+in reset without CDAC1. A sixth tail unit raises the pair's
+transconductance and lowers the sinks' current from 3.75 to 2.5 uA at the
+same supply current. The runs were those of section 5.6, with ranoise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail units
+     - Sinks (W/L)
+     - ranoise vin_rms_mv, ff_hot
+     - raloop pm_deg, worst
+     - rastep err_mv, worst
+   * - 5
+     - 4/1
+     - 0.115
+     - 80.0
+     - 0.63
+   * - 5
+     - 2/2
+     - 0.0998
+     - 77.5
+     - 0.55
+   * - 5
+     - 1.5/3
+     - 0.092
+     - 74.0
+     - 0.56
+   * - 5
+     - 2/4
+     - 0.091
+     - 69.2
+     - 0.55
+   * - 6
+     - 4/1
+     - 0.098
+     - 75.5
+     - 0.68
+   * - 6
+     - 3/1.5
+     - 0.094
+     - 73.8
+     - 0.70
+   * - 6
+     - 2/2
+     - 0.091
+     - 72.6
+     - 0.70
+
+Six tail units with the 4/1 sinks were chosen. The estimate counts flicker
+noise from 10 Hz, although the reset removes most of what lies below about
+140 kHz, so it errs high.
+
+5.8 Layout of the core
+----------------------
+
+The core is drawn by layout/resamp.py. Each failure below was met while
+drawing it, and the figures come from ``signoff run signoff/resamp.toml`` or
+from the converter benches run on the extraction.
+
+Magic counts m4 over a capm as m4 over the bottom plate, with fringe up to
+8 um away. With every C_f top plate covered by m4, the extraction put
+10.2 fF from sum to out, about 5 % of C_f. Each C_f unit now has one via3 at
+its edge with a short strap to a summing-node unit, and the summing node
+runs around C_f through the left dummy column, with a vss bridge where it
+crosses the out m2. That leaves 0.69 fF, of which about 0.48 fF is the four
+C_f contacts under the via3 enclosure rule. This capacitance is real
+feedback capacitance that CDAC1's undrawn units do not match, and it is the
+main part of the rise in the residue error from the schematic to the
+extraction.
+
+Tap pickups were first placed only clear of other nets' metal, so some
+landed beside straps of their own net and broke the m1 and via spacing in
+both decks. They now keep clear of all metal 1. The reset switch sat
+0.17 um from its dummy (difftap.3 needs 0.27 um) and was moved. A reset
+switch with 0.6 um source and drain cut the sum-to-out coupling by only
+0.026 fF but moved the ff_hot residue error from 0.96 to 1.26 mV (with five
+tail units), because
+Magic gives the dummy's source the whole summing-node diffusion and counts
+that area about twice, so it was drawn back at minimum size.
+
+Splitting devices into fingers lowered the open-loop gain by about 1.1 dB
+(NMOS cascodes 0.46 dB, mirror 0.42 dB, PMOS cascodes 0.32 dB), measured on
+schematics split the same way. This costs about 0.06 mV of static error and
+was accepted.
+
 6. Sequencer
 ============
 
