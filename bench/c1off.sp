@@ -1,220 +1,233 @@
 * comparator 1 offset testbench
 * ------------------------------------------------------------------------------
-* c1off.sp  --  comparator 1 input offset by binary search
+* c1off.sp  --  comparator 1 offset behind the real CDAC1
 * ------------------------------------------------------------------------------
 
+.include ../spice/cdac1.sp
 .include ../spice/comp1.sp
 
-.param step   = 0
-.param vcm    = 0.75
-.param vbase  = 0.5
+.param vinput = 0.5
+.param b4 = 1  b3 = 1  b2 = 1  b1 = 0  b0 = 0  ba = 1  bb = 0
 
-* ---------------------------------------------------------------- supply
+* One frame from the end of tracking, with the sequencer's edges: top and C_h
+* switches open, input gates open half a clock later, reference switches
+* close on the next edge, and the strobe takes the low half of the next clock.
+.param tedge  = 100p
+.param thalf  = 31.25n
+.param topen  = 10n
+.param tgate  = {topen + thalf}
+.param tcode  = {tgate + thalf}
+.param tstrb  = {tcode + 2*thalf}
+.param tread  = {tstrb + thalf - 0.5n}
+.param tstop  = {tstrb + thalf + 1n}
 
-vdd      vdd_src  0        {vdd}
-rdd      vdd_src  vdd      1
-vss      vss      0        0
+* ---------------------------------------------------------------- supplies and pins
 
-* ---------------------------------------------------------------- sampling
-* Both nodes are set from one node, as from the summing node in reset.
-* The operating point starts them at vcm, and the switches open at 20 ns.
+vdda_s   vdda_src  0       {vdd}
+rvdda    vdda_src  vdda    1
+vddd_s   vddd_src  0       {vdd}
+rvddd    vddd_src  vddd    1
+vss      vss       0       0
+vref_s   vref_src  0       1.0
+rvref    vref_src  vref    20
 
-vsum     sum_src  0        {vcm}
-rsum     sum_src  sum      1k                                  $ OTA output in reset, estimate
+* CDS stage
+vin_s    vin_src   0       {vinput}
+rcds     vin_src   vin     10k
+ccds     vin       vss     0.5p
 
-vsmp     smp_in   0        pwl(0 {vdd} 20n {vdd} 21n 0)
-xsmpb    smp_in   vss vss vdd vdd  smp    sky130_fd_sc_hd__buf_2
-xsmpi    smp_in   vss vss vdd vdd  smp_b  sky130_fd_sc_hd__inv_2
+* Amplifier in reset, seen from the summing node: about 1/gm of the input
+* pair at ss_cold, with C_f and the six sum units to ground.
+vsum_s   sum_src   0       0.75
+rsum     sum_src   sum     3k
+csum     sum       vss     0.53p
 
-xswtn    inp      smp      sum  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.5 kOhm at ss_cold
-xswtp    inp      smp_b    sum  sum  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ helps at tt and ff, well at source
-xswrn    inn      smp      sum  vss  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the top-plate switch
-xswrp    inn      smp_b    sum  sum  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as the top-plate switch
+* ---------------------------------------------------------------- control levels
 
-* ---------------------------------------------------------------- CDAC1 top plate
+vsmp     smp1      0       pwl(0 {vdd} {tgate} {vdd} {tgate+tedge} 0)
+vtsw     tsw1      0       pwl(0 {vdd} {topen} {vdd} {topen+tedge} 0)
+vhsw     hsw1      0       pwl(0 {vdd} {topen} {vdd} {topen+tedge} 0)
 
-vbot     bot_src  0        pwl(0 {vbase} 30n {vbase} 31n {vbase+step})
-rbot     bot_src  bot      200                                 $ reference switches and pin, estimate
+vdp4     dp1_4     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b4})
+vdp3     dp1_3     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b3})
+vdp2     dp1_2     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b2})
+vdp1     dp1_1     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b1})
+vdp0     dp1_0     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b0})
+vdpa     dp1_5     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*ba})
+vdpb     dp1_6     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*bb})
+vdn4     dn1_4     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b4)})
+vdn3     dn1_3     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b3)})
+vdn2     dn1_2     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b2)})
+vdn1     dn1_1     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b1)})
+vdn0     dn1_0     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b0)})
+vdna     dn1_5     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-ba)})
+vdnb     dn1_6     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-bb)})
 
-xtop1    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop2    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop3    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop4    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop5    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop6    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop7    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop8    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop9    inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop10   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop11   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop12   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop13   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop14   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop15   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop16   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop17   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop18   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop19   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop20   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop21   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop22   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop23   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop24   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop25   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop26   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop27   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop28   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop29   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop30   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop31   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xtop32   inp      bot      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-ctop     inp      vss      0.23p                               $ top-plate parasitics, estimate
+vclk     c1clk     0       pwl(0 0 {tstrb} 0 {tstrb+tedge} {vdd}
++                              {tstrb+thalf} {vdd} {tstrb+thalf+tedge} 0)
 
-* ---------------------------------------------------------------- C_h
+* ---------------------------------------------------------------- drivers, as in colsar_ana
 
-xref1    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref2    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref3    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref4    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref5    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref6    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref7    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref8    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref9    inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref10   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref11   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref12   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref13   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref14   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref15   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref16   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref17   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref18   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref19   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref20   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref21   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref22   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref23   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref24   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref25   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref26   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref27   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref28   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref29   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref30   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref31   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-xref32   inn      vss      sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ CDAC1 unit
-cref     inn      vss      0.15p                               $ C_h routing, estimate
+xd_smp1   smp1  vss vss vddd vddd smp1_g   sky130_fd_sc_hd__buf_4
+xd_smp1b  smp1  vss vss vddd vddd smp1_gb  sky130_fd_sc_hd__inv_4
+xd_tsw1   tsw1  vss vss vddd vddd tsw1_g   sky130_fd_sc_hd__buf_2
+xd_tsw1b  tsw1  vss vss vddd vddd tsw1_gb  sky130_fd_sc_hd__inv_2
+xd_hsw1   hsw1  vss vss vddd vddd hsw1_g   sky130_fd_sc_hd__buf_2
+xd_hsw1b  hsw1  vss vss vddd vddd hsw1_gb  sky130_fd_sc_hd__inv_2
 
-* ---------------------------------------------------------------- strobe and load
+xd_dp14   dp1_4 vss vss vddd vddd dpb1_4   sky130_fd_sc_hd__inv_4
+xd_dp13   dp1_3 vss vss vddd vddd dpb1_3   sky130_fd_sc_hd__inv_2
+xd_dp12   dp1_2 vss vss vddd vddd dpb1_2   sky130_fd_sc_hd__inv_1
+xd_dp11   dp1_1 vss vss vddd vddd dpb1_1   sky130_fd_sc_hd__inv_1
+xd_dp10   dp1_0 vss vss vddd vddd dpb1_0   sky130_fd_sc_hd__inv_1
+xd_dp15   dp1_5 vss vss vddd vddd dpb1_5   sky130_fd_sc_hd__inv_1
+xd_dp16   dp1_6 vss vss vddd vddd dpb1_6   sky130_fd_sc_hd__inv_1
 
-vclk     clk_in   0        pulse(0 {vdd} 40n 1n 1n 30n 62.5n)
-xclk     clk_in   vss vss vdd vdd  clk    sky130_fd_sc_hd__buf_4
+xd_dn14   dn1_4 vss vss vddd vddd dn1_g4   sky130_fd_sc_hd__buf_4
+xd_dn13   dn1_3 vss vss vddd vddd dn1_g3   sky130_fd_sc_hd__buf_2
+xd_dn12   dn1_2 vss vss vddd vddd dn1_g2   sky130_fd_sc_hd__buf_1
+xd_dn11   dn1_1 vss vss vddd vddd dn1_g1   sky130_fd_sc_hd__buf_1
+xd_dn10   dn1_0 vss vss vddd vddd dn1_g0   sky130_fd_sc_hd__buf_1
+xd_dn15   dn1_5 vss vss vddd vddd dn1_g5   sky130_fd_sc_hd__buf_1
+xd_dn16   dn1_6 vss vss vddd vddd dn1_g6   sky130_fd_sc_hd__buf_1
 
-xdut     inp inn clk outp outn vdd vss  comp1
+xd_c1clk  c1clk vss vss vddd vddd c1clk_g  sky130_fd_sc_hd__clkbuf_4
 
-xldp     outp     vss vss vdd vdd  outp_l sky130_fd_sc_hd__inv_1
-xldn     outn     vss vss vdd vdd  outn_l sky130_fd_sc_hd__inv_1
+* ---------------------------------------------------------------- stage 1
 
-.save v(inp) v(inn) v(outp) v(outn) v(vdd)
-.tran 50p 71n
+xcdac1   vin vref top ref sum smp1_g smp1_gb tsw1_g tsw1_gb hsw1_g hsw1_gb
++        dpb1_4 dpb1_3 dpb1_2 dpb1_1 dpb1_0 dpb1_5 dpb1_6
++        dn1_g4 dn1_g3 dn1_g2 dn1_g1 dn1_g0 dn1_g5 dn1_g6 vdda vss cdac1
+
+xcomp1   top ref c1clk_g c1_p c1_n vdda vss comp1
+
+xld_p    c1_p  vss vss vddd vddd c1_pl    sky130_fd_sc_hd__inv_1
+xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
+
+.save v(top) v(ref) v(c1_p) v(c1_n) v(vdda)
+.tran 50p {tstop}
 
 * ---------------------------------------------------------------- search
-* Each trial is a fresh transient with one strobe, read at the end of the
-* strobe. The offset is the top-plate differential just before the strobe
-* at the trip point, so the capacitive divider and the switch injection
-* need no correction. The first two trials check that the range brackets
-* the trip point. A measure that fails keeps its preset value, which marks
-* the run bad, and then no offset is printed. The time step must stay at
-* 50 ps or finer, because with a 0.5 ns step decisions within 0.5 mV of the
-* trip point came out wrong.
+* Each trial is a fresh transient with one strobe. The offset is the
+* top-minus-ref differential just before the strobe at the trip point, so
+* the capacitive divider and the switch injection need no correction. The
+* first two trials check that the range brackets the trip point, and any
+* trial that fails a check marks its search bad, so that no figure is
+* printed for it. The 50 ps step is needed, because with 0.5 ns decisions
+* within 0.5 mV of the trip point came out wrong.
 
 .control
-  * search range, bottom-plate volts
+  * tstrb and tread of the frame above
   setplot const
-  let smax     = 0.24
-  let lo_step  = -smax
-  let hi_step  = smax
-  let lo_diff  = 0
-  let hi_diff  = 0
-  let bad      = 0
-  let k        = 0
-  while k < 18
+  let tstrobe = 135n
+  let tdecide = 165.75n
+  let ncode   = 0
+  while ncode < 2
 
-    * next trial
-    if k eq 0
-      let trial = hi_step
+    * code 28 (trial 11100), then trial 00001 with the top plates on the NMOS
+    if ncode eq 0
+      alterparam b4 = 1
+      alterparam b3 = 1
+      alterparam b2 = 1
+      alterparam b1 = 0
+      alterparam b0 = 0
+      let vtrip = 28.5/32
     else
-      if k eq 1
-        let trial = lo_step
+      alterparam b4 = 0
+      alterparam b3 = 0
+      alterparam b2 = 0
+      alterparam b1 = 0
+      alterparam b0 = 1
+      let vtrip = 1.5/32
+    end
+    let lo_vin  = vtrip - 0.04
+    let hi_vin  = vtrip + 0.04
+    let lo_diff = 0
+    let hi_diff = 0
+    let bad     = 0
+    let k       = 0
+    while k < 16
+
+      * next trial
+      if k eq 0
+        let trial = lo_vin
       else
-        let trial = (lo_step + hi_step) / 2
+        if k eq 1
+          let trial = hi_vin
+        else
+          let trial = (lo_vin + hi_vin) / 2
+        end
       end
-    end
-    alterparam step = $&trial
-    reset
-    run
+      alterparam vinput = $&trial
+      reset
+      run
 
-    * read the trial
-    let dvec   = v(inp) - v(inn)
-    let ovec   = v(outp) - v(outn)
-    let vdiff  = 1e3
-    let vout   = 0
-    let vsup   = 0
-    meas tran vdiff find dvec   at=40n   > /dev/null
-    meas tran vout  find ovec   at=70.5n > /dev/null
-    meas tran vsup  find v(vdd) at=70.5n > /dev/null
-    set vdiff_s = $&vdiff
-    set vout_s  = $&vout
-    set vsup_s  = $&vsup
-    setplot const
-    destroy all
-    let vdiff  = $vdiff_s
-    let vout   = $vout_s
-    let vsup   = $vsup_s
+      * read the trial
+      let dvec  = v(top) - v(ref)
+      let ovec  = v(c1_p) - v(c1_n)
+      let vdiff = 1e3
+      let vout  = 0
+      let vsup  = 0
+      meas tran vdiff find dvec    at=$&tstrobe > /dev/null
+      meas tran vout  find ovec    at=$&tdecide > /dev/null
+      meas tran vsup  find v(vdda) at=$&tdecide > /dev/null
+      set vdiff_s = $&vdiff
+      set vout_s  = $&vout
+      set vsup_s  = $&vsup
+      setplot const
+      destroy all
+      let vdiff = $vdiff_s
+      let vout  = $vout_s
+      let vsup  = $vsup_s
 
-    * sanity checks
-    if abs(vdiff) gt 1
-      let bad = 1
-    end
-    if vsup lt 1
-      let bad = 1
-    end
-    if abs(vout) lt vsup/2
-      let bad = 1
-    end
-
-    * bracket
-    if k eq 0
-      if vout lt 0
+      * checks
+      if abs(vdiff) gt 0.2
         let bad = 1
       end
-      let hi_diff = vdiff
-    else
-      if k eq 1
-        if vout gt 0
+      if vsup lt 1
+        let bad = 1
+      end
+      if abs(vout) lt vsup/2
+        let bad = 1
+      end
+
+      * bracket, top above ref while vin is below the trip point
+      if k eq 0
+        if vout lt 0
           let bad = 1
         end
         let lo_diff = vdiff
       else
-        if vout gt 0
-          let hi_step = trial
+        if k eq 1
+          if vout gt 0
+            let bad = 1
+          end
           let hi_diff = vdiff
         else
-          let lo_step = trial
-          let lo_diff = vdiff
+          if vout gt 0
+            let lo_vin  = trial
+            let lo_diff = vdiff
+          else
+            let hi_vin  = trial
+            let hi_diff = vdiff
+          end
         end
       end
+      let k = k + 1
     end
-    let k = k + 1
-  end
 
-  * result
-  if bad eq 0
-    let offset = (hi_diff + lo_diff) / 2 * 1e3
-    echo offset_mv = $&offset
-  else
-    echo search failed, no offset printed
+    * result
+    let offset = (lo_diff + hi_diff) / 2 * 1e3
+    if bad eq 0
+      if ncode eq 0
+        echo offset_mv = $&offset
+      else
+        echo offset_low_mv = $&offset
+      end
+    else
+      echo search $&ncode failed, no offset printed
+    end
+    let ncode = ncode + 1
   end
 .endc
 
