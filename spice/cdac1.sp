@@ -56,40 +56,58 @@ xcb_1 top mb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 xcb_2 mb  bb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 
 * ------------------------------------------------------------ reference array C_h
-* 32 units to vss, matching the sampling array seen from top
+* A copy of the sampling array. Each group reaches its rail through a device
+* equal to its own group's reference switch, so that comparator 1 sees the
+* same source impedance on ref as on top. Group 4 and half-unit A sit at
+* vref, the rest at vss, which splits C_h evenly between the PMOS and the
+* NMOS and keeps the corner spread of the PMOS to half its effect.
 
-xh01 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh02 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh03 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh04 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh05 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh06 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh07 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh08 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh09 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh10 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh11 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh12 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh13 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh14 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh15 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh16 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh17 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh18 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh19 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh20 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh21 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh22 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh23 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh24 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh25 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh26 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh27 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh28 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh29 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh30 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh31 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh32 ref vss sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+* group 4, 16 units
+xh4_01 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_02 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_03 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_04 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_05 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_06 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_07 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_08 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_09 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_10 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_11 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_12 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_13 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_14 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_15 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_16 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* group 3, 8 units
+xh3_01 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh3_02 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh3_03 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh3_04 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh3_05 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh3_06 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh3_07 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh3_08 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* group 2, 4 units
+xh2_01 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh2_02 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh2_03 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh2_04 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* group 1, 2 units
+xh1_01 ref hb1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh1_02 ref hb1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* group 0, 1 unit
+xh0_01 ref hb0 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+
+* half-units A and B
+xha_1 ref hma sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xha_2 hma hba sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xhb_1 ref hmb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xhb_2 hmb hbb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 
 * ------------------------------------------------------------ input gates
 * NMOS on smp, LVT PMOS on smp_b in the switched well. Widths follow the
@@ -122,23 +140,37 @@ xwp  well  smp_b vin  well sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=
 xwc  well  vss   well well sky130_fd_pr__pfet_01v8     w=5.0  l=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF well decoupling, keeps plate steps off vin
 
 * ------------------------------------------------------------ reference switches
-* PMOS to vref with its well on vref, 0.5 um a unit. The NMOS to vss stays
-* at minimum size, since it is already far faster than the PMOS.
+* PMOS to vref with its well on vref, 1 um a unit. Each NMOS to vss is sized
+* for the resistance a unit of the PMOS has midway between ss_cold and
+* ff_hot (21 kOhm for one unit), so the kickback sees a top-plate impedance
+* that hardly depends on the code. Below 8 units the NMOS is lengthened,
+* since its width is already at the minimum.
 
-xrp4 b4 dpb4 vref vref sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 units
-xrn4 b4 dn4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-xrp3 b3 dpb3 vref vref sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 8 units
-xrn3 b3 dn3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-xrp2 b2 dpb2 vref vref sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 units
-xrn2 b2 dn2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-xrp1 b1 dpb1 vref vref sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 units
-xrn1 b1 dn1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-xrp0 b0 dpb0 vref vref sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ 1 unit
-xrn0 b0 dn0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-xrpa ba dpba vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-xrna ba dna  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-xrpb bb dpbb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
-xrnb bb dnb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum width
+xrp4 b4 dpb4 vref vref sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 units, 2.4 kOhm at ss_cold
+xrn4 b4 dn4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  $ 1.3 kOhm, 21 kOhm a unit
+xrp3 b3 dpb3 vref vref sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 units
+xrn3 b3 dn3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 2.6 kOhm, minimum size
+xrp2 b2 dpb2 vref vref sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 4 units
+xrn2 b2 dn2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 5.2 kOhm, 21 kOhm a unit
+xrp1 b1 dpb1 vref vref sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2 units
+xrn1 b1 dn1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 10 kOhm, 21 kOhm a unit
+xrp0 b0 dpb0 vref vref sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1 unit
+xrn0 b0 dn0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 21 kOhm, one unit
+xrpa ba dpba vref vref sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ half a unit
+xrna ba dna  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum size, matched in C_h
+xrpb bb dpbb vref vref sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ half a unit
+xrnb bb dnb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum size, matched in C_h
+
+* ------------------------------------------------------------ C_h series devices
+* Always on, each a copy of its group's reference switch
+
+xhp4 hb4 vss  vref vref sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ as xrp4
+xhn3 hb3 vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xrn3
+xhn2 hb2 vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xrn2
+xhn1 hb1 vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xrn1
+xhn0 hb0 vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xrn0
+xhpa hba vss  vref vref sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ as xrpa
+xhnb hbb vdd  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as xrnb
 
 * ------------------------------------------------------------ top and C_h switches
 * Identical pair, so that their injection lands on top and ref alike. The LVT
@@ -162,6 +194,15 @@ cwba   ba   vss 2f
 cwbb   bb   vss 2f
 cwma   ma   vss 1f
 cwmb   mb   vss 1f
+cwhb4  hb4  vss 5f
+cwhb3  hb3  vss 4f
+cwhb2  hb2  vss 3f
+cwhb1  hb1  vss 2f
+cwhb0  hb0  vss 2f
+cwhba  hba  vss 2f
+cwhbb  hbb  vss 2f
+cwhma  hma  vss 1f
+cwhmb  hmb  vss 1f
 cwwell well vss 10f
 
 .ends cdac1

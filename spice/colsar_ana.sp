@@ -44,9 +44,9 @@ xd_hsw1   hsw1  vss vss vddd vddd hsw1_g   sky130_fd_sc_hd__buf_2
 xd_hsw1b  hsw1  vss vss vddd vddd hsw1_gb  sky130_fd_sc_hd__inv_2
 
 * reference side of each group, active low, scaled with the PMOS width
-xd_dp14   dp1_4 vss vss vddd vddd dpb1_4   sky130_fd_sc_hd__inv_4
-xd_dp13   dp1_3 vss vss vddd vddd dpb1_3   sky130_fd_sc_hd__inv_2
-xd_dp12   dp1_2 vss vss vddd vddd dpb1_2   sky130_fd_sc_hd__inv_1
+xd_dp14   dp1_4 vss vss vddd vddd dpb1_4   sky130_fd_sc_hd__inv_8
+xd_dp13   dp1_3 vss vss vddd vddd dpb1_3   sky130_fd_sc_hd__inv_4
+xd_dp12   dp1_2 vss vss vddd vddd dpb1_2   sky130_fd_sc_hd__inv_2
 xd_dp11   dp1_1 vss vss vddd vddd dpb1_1   sky130_fd_sc_hd__inv_1
 xd_dp10   dp1_0 vss vss vddd vddd dpb1_0   sky130_fd_sc_hd__inv_1
 xd_dp15   dp1_5 vss vss vddd vddd dpb1_5   sky130_fd_sc_hd__inv_1
