@@ -59,8 +59,9 @@ xcb_2 mb  bb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 * A copy of the sampling array. Each group reaches its rail through a device
 * equal to its own group's reference switch, so that comparator 1 sees the
 * same source impedance on ref as on top. Group 4 and half-unit A sit at
-* vref, the rest at vss, which splits C_h evenly between the PMOS and the
-* NMOS and keeps the corner spread of the PMOS to half its effect.
+* vref and the rest at vss. C_h is then split evenly between the two switch
+* types, and whatever mismatch between them is left at a corner moves the
+* offset by at most half of what an all-NMOS C_h would give.
 
 * group 4, 16 units
 xh4_01 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
@@ -140,22 +141,22 @@ xwp  well  smp_b vin  well sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=
 xwc  well  vss   well well sky130_fd_pr__pfet_01v8     w=5.0  l=5.0  ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF well decoupling, keeps plate steps off vin
 
 * ------------------------------------------------------------ reference switches
-* PMOS to vref with its well on vref, 1 um a unit. Each NMOS to vss is sized
-* for the resistance a unit of the PMOS has midway between ss_cold and
-* ff_hot (21 kOhm for one unit), so the kickback sees a top-plate impedance
-* that hardly depends on the code. Below 8 units the NMOS is lengthened,
+* PMOS to vref with its well on vref, 1 um a unit (38 kOhm a unit at ss_cold,
+* 8.6 kOhm at ff_hot). Every NMOS to vss gives about 20 kOhm a unit at every
+* corner, so that the kickback offset left by the PMOS spread is about equal
+* and opposite at ss_cold and ff_hot. Below 16 units the NMOS is lengthened,
 * since its width is already at the minimum.
 
 xrp4 b4 dpb4 vref vref sky130_fd_pr__pfet_01v8 w=16   l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 16 units, 2.4 kOhm at ss_cold
-xrn4 b4 dn4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  $ 1.3 kOhm, 21 kOhm a unit
+xrn4 b4 dn4  vss  vss  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08  ps=2.08  $ 1.1 to 1.3 kOhm
 xrp3 b3 dpb3 vref vref sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 8 units
-xrn3 b3 dn3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 2.6 kOhm, minimum size
+xrn3 b3 dn3  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 2.1 to 2.8 kOhm, minimum size
 xrp2 b2 dpb2 vref vref sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 4 units
-xrn2 b2 dn2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 5.2 kOhm, 21 kOhm a unit
+xrn2 b2 dn2  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 5.0 to 5.3 kOhm
 xrp1 b1 dpb1 vref vref sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 2 units
-xrn1 b1 dn1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 10 kOhm, 21 kOhm a unit
+xrn1 b1 dn1  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 9.9 to 10.5 kOhm
 xrp0 b0 dpb0 vref vref sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1 unit
-xrn0 b0 dn0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 21 kOhm, one unit
+xrn0 b0 dn0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ 20 kOhm
 xrpa ba dpba vref vref sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ half a unit
 xrna ba dna  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum size, matched in C_h
 xrpb bb dpbb vref vref sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ half a unit
