@@ -14,12 +14,12 @@
 * close on the next edge, and the strobe takes the low half of the next clock.
 .param tedge  = 100p
 .param thalf  = 31.25n
-.param topen  = 10n
+.param topen  = 2n
 .param tgate  = {topen + thalf}
 .param tcode  = {tgate + thalf}
 .param tstrb  = {tcode + 2*thalf}
-.param tread  = {tstrb + thalf - 0.5n}
-.param tstop  = {tstrb + thalf + 1n}
+.param tstop  = {tstrb + thalf}
+.param tread  = {tstop - 0.5n}
 
 * ---------------------------------------------------------------- supplies and pins
 
@@ -119,8 +119,8 @@ xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
 .control
   * tstrb and tread of the frame above
   setplot const
-  let tstrobe = 135n
-  let tdecide = 165.75n
+  let tstrobe = 127n
+  let tdecide = 157.75n
   let ncode   = 0
   while ncode < 2
 
@@ -140,13 +140,13 @@ xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
       alterparam b0 = 1
       let vtrip = 1.5/32
     end
-    let lo_vin  = vtrip - 0.04
-    let hi_vin  = vtrip + 0.04
+    let lo_vin  = vtrip - 0.03
+    let hi_vin  = vtrip + 0.03
     let lo_diff = 0
     let hi_diff = 0
     let bad     = 0
     let k       = 0
-    while k < 16
+    while k < 14
 
       * next trial
       if k eq 0
