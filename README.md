@@ -72,6 +72,8 @@ make test       # builds the sequencer and runs the measurement tests
 | `signoff` | The project's sign-off command. It runs every bench at every corner and mismatch sample and holds each figure to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list. |
 | ngspice 45 | Transistor simulation, with d_cosim and its `vlnggen` script for the sequencer |
 | Verilator | Compiles the sequencer for d_cosim |
+| Python with the klayout module (`$PYTHON_EXE`) | Draws the residue amplifier core (`layout/resamp.py`) and its picture |
+| Magic, netgen | DRC, extraction and LVS of the drawn core, driven by `signoff` |
 | sky130A PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells (transistor level) |
 | Python 3 | Measurement code (`colsar/`) and its tests |
 | matplotlib (from PyPI) | The datasheet figures, `make plots` only |
@@ -81,9 +83,11 @@ make test       # builds the sequencer and runs the measurement tests
 | Path | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block: cdac1, comp1, resamp, cdac2, comp2, and the assembly colsar_ana with its switch drivers |
+| `layout/` | Layout script of the residue amplifier core (`make layout` writes `build/layout/resamp.gds`) |
 | `rtl/` | Sequencer (`colsar_seq.sv`) and the d_cosim wrapper |
 | `bench/` | ngspice testbenches, one a figure group |
 | `colsar/` | Measurement code used by the benches |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (`colsar.toml` for the converter, `resamp.toml` for the drawn core), the locked limits and the pending list |
+| `sweeps/` | Configuration of the crossing corners, used by `make crossings` only |
 | `tests/` | Tests of the measurement code, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | Datasheet, design review and design notes |
