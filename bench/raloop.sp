@@ -75,8 +75,10 @@ cvin1  vin1  0     0.5p
 rvin1  vin1  vsrc1 10k
 vvin1  vsrc1 0     0.5
 
-* C_h sampled from the summing node
-xch1   hrf1  0     sky130_fd_pr__cap_mim_m3_1 W=28.98 L=28.98
+* C_h sampled from the summing node. Its groups reach their rails through
+* copies of the reference switches, about 0.6 kOhm in series in all.
+xch1   hrf1  hbt1  sky130_fd_pr__cap_mim_m3_1 W=28.98 L=28.98
+xhbt1  hbt1  hi1   0     0     sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.6 kOhm at tt
 xhsw1  hrf1  hi1   sum1  0     sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the top switch
 
 * wire estimates
