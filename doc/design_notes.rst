@@ -154,8 +154,9 @@ two isolation inverters ahead of the NAND latch.
 ----------------------------------------------
 
 With a strong 8/0.15 tail, the kickback current through the resistance under
-the top plates, which C_h does not have, moved comparator 1's offset by
-33 uV/Ohm (10.9 mV at 300 Ohm). The 0.5/1 tail cuts this to 1.9 uV/Ohm at tt.
+the top plates, which C_h did not have, moved comparator 1's offset by
+33 uV/Ohm (10.9 mV at 300 Ohm). The 0.5/1 tail cut this to 1.9 uV/Ohm at tt.
+Section 4.6 removes the resistance difference itself.
 
 4.3 Comparator 2 against the vcm pin
 ------------------------------------
@@ -179,7 +180,46 @@ ff_hot, about 0.2 uA a comparator. At L = 0.25 um the leakage is
 -----------------
 
 A 24/0.5 pair gave 5.1 mV (|mean| + 3 sigma, 40 samples at ss_cold) against
-the 6 mV design gate. The 24/0.75 pair gives 3.83 mV in c1off.
+the 6 mV design gate. The 24/0.75 pair gave 3.83 mV in the first c1off
+bench, which drove the top plates through 200 Ohm.
+
+4.6 Kickback through the reference switches
+-------------------------------------------
+
+c1off now drives comparator 1 from the real CDAC1, with its drivers and the
+frame's own edges, and searches the trip point at trial code 11100 (half-unit
+A at vref) and at trial code 00001 (30.5 of the 32 units on the NMOS
+switches). With C_h straight to vss it read 1.70 and 1.71 mV at tt, 3.25
+and 1.48 mV at ss_cold and 1.33 and 2.06 mV at ff_hot (nominal, the two
+codes), and over 40 samples at ss_cold |mean| + 3 sigma was 7.27 and
+5.46 mV against the 6 mV design gate. During a decision the top plates
+reached ground only through the reference switches (4.6 kOhm for the
+16-unit PMOS and 2.8 kOhm for a minimum NMOS at ss_cold), so the kickback
+current left i R on the top plates alone.
+
+C_h is now a copy of the sampling array, and each of its groups reaches its
+rail through an always-on copy of its own group's reference switch (group 4
+and half-unit A to vref, the rest to vss). The minimum NMOS was already
+stronger than the 16-unit PMOS, so the PMOS switches grew to 1 um a unit and
+every NMOS is sized for about 20 kOhm a unit, lengthened where its width is
+at the minimum. The PMOS drivers of groups 4, 3 and 2 went up one size.
+c1off now reads -0.10 and 0.13 mV at tt, 0.27 and -0.38 mV at ss_cold and
+-0.29 and 0.33 mV at ff_hot, and 4.59 and 4.55 mV over 40 samples at
+ss_cold (``signoff sim signoff/colsar.toml c1off --corner ss_cold --samples
+40``, schematic).
+
+4.7 Switch types matched at one corner only
+-------------------------------------------
+
+With the NMOS sized for the PMOS's resistance a unit at ss_cold (38 kOhm),
+c1off read 0.02 and -0.04 mV there, but -0.50 and 0.52 mV at tt and -0.87
+and 0.84 mV at ff_hot (scratch runs of the c1off deck, nominal). With 1.0 V
+of gate drive from vref the PMOS is 4.4 times stronger at ff_hot than at
+ss_cold, while the NMOS, driven from the supply, changes by less than 20 %,
+so the two types can match at one corner only. The NMOS is now sized
+between the PMOS extremes (38 and 8.6 kOhm a unit), which leaves offsets of
+about equal size and opposite sign at ss_cold and ff_hot, and splitting C_h
+between the two types halves what is left.
 
 5. Residue amplifier
 ====================
@@ -382,34 +422,28 @@ rule, and all 9 once the bit was cleared only by its own strobe and by reset.
 The wake bench now ends every frame in power-down and counts codes that come
 without dvalid (row pd_entry_last_code, 0 at every corner).
 
-7. Open items
-=============
+7. Known effects
+================
 
-7.1 Comparator 1 kickback through the reference switches
---------------------------------------------------------
+7.1 Offset of the amplifier steps
+---------------------------------
 
-With the real CDAC1 driving comparator 1, the reference switches (about
-4.4 kOhm PMOS and 2.8 kOhm NMOS at ss_cold) add 1.0 to 3.3 mV of systematic
-offset over codes 0, 16 and 28, measured on a scratch bench that is not in
-the project. At ss_cold with code 28 the sum with the random part reaches
-about 6.9 mV, over the 6 mV design gate and inside the 10 mV limit. The c1off
-bench drives the top plates through 200 Ohm and does not see this part.
-Wider reference switches, or a matching series network under C_h, are the
-candidates; the PMOS width is bounded by its leakage in power-down.
+rastep reads an offset common to both steps of -6.6 mV (ss_cold) to
+-17.8 mV (ff_hot) on the extracted core. It is measured from the output
+level just after the reset opens, so it holds the reset switch's injection
+but not the shift of the stage-2 window, which the OTA offset sampled in
+reset largely cancels. The converter's own offset from the fits of conv8 and
+redund lies between -1.5 and +0.6 LSB, and the redundancy row holds the
+stage-2 share of the redundancy directly.
 
-7.2 Systematic offset at the amplifier output
----------------------------------------------
-
-rastep at tt reads an offset of -12.2 mV common to both steps (OTA offset,
-reset and top-switch injection) against the 15 mV stage-2 share of the
-redundancy, which also holds comparator 2's offset and the random OTA offset.
-
-7.3 Switching transients
+7.2 Switching transients
 ------------------------
 
 The switched well removes every static forward bias, but during an SAR
-handover (a fast NMOS falling against a slow PMOS rising) a rising bottom
-plate undershoots to -0.2 V for about 5 ns at ss_cold, and in CDAC2 the
+handover the PMOS of a group that is set turns on about 0.12 ns before its
+NMOS turns off, because the PMOS gate goes through one inverter and the NMOS
+gate through a two-stage buffer. The rising plate of a 16-to-8 handover
+undershoots to -0.28 V at ss_cold (about 20 fC of crowbar charge), and in CDAC2 the
 floating plates rise up to 0.22 V above vref during the 31 ns gap after the
 input gates open (scratch run at ff_hot). The junction currents at these
 voltages are negligible.
