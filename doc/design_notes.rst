@@ -448,7 +448,68 @@ floating plates rise up to 0.22 V above vref during the 31 ns gap after the
 input gates open (scratch run at ff_hot). The junction currents at these
 voltages are negligible.
 
-8. Sign-off run time
+8. Recorded sweeps
+==================
+
+8.1 Crossings
+-------------
+
+``make crossings`` runs each block's shortest bench, and conv8, once at two
+corners of the project configuration sweeps/crossings.toml that pair process,
+supply, temperature and passives unlike the sign-off corners:
+ss_cold_rc_low (ss, 1.62 V, -20 C, res and cap low) and ff_hot_low_supply
+(ff, 1.62 V, 85 C, res and cap high). The resamp core is extracted, the
+other blocks are schematics. The table gives the run on the commit that
+carries these notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (figure)
+     - ss_cold_rc_low
+     - ff_hot_low_supply
+     - Limit or gate
+   * - c1off (offset_mv, offset_low_mv), nominal
+     - 0.25, -0.36 mV
+     - -0.36, 0.40 mV
+     - 6 mV with mismatch
+   * - comp_check (c1_errors, c2_errors)
+     - 0, 0
+     - 0, 0
+     - 0
+   * - comp_check (c1_t_decide_ns, c2_t_decide_ns)
+     - 11.4, 7.4 ns
+     - 7.5, 4.2 ns
+     - 31 ns strobe
+   * - vingate (dv_mv)
+     - 0.10 mV
+     - 0.096 mV
+     - 0.5 mV
+   * - raloop (pm_deg)
+     - 70.9 deg
+     - 75.9 deg
+     - 60 deg
+   * - biaswake (settle_us)
+     - 0.25 us
+     - 0.28 us
+     - 2 us
+   * - rastep (err_mv)
+     - 0.74 mV
+     - 1.68 mV
+     - 1.9 mV
+   * - conv8 (err_lsb, power_mw)
+     - 0.43 LSB, 0.061 mW
+     - 0.43 LSB, 0.063 mW
+     - 1.5 LSB, 0.8 mW
+
+Every block works at both crossings. The residue error at
+ff_hot_low_supply is the closest to its limit (88 %). At 85 C the weakly
+inverted input pair has about 16 % less transconductance than at 27 C, and
+cap high adds load, so the loop crosses at 2.28 MHz in amplification
+against 2.69 MHz at ff_hot, and the steps settle less completely. No block
+was mended, and no row was added.
+
+9. Sign-off run time
 ====================
 
 The whole ``signoff run signoff/colsar.toml -j 8`` on commit a92887c took
