@@ -113,7 +113,7 @@ xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
 * the capacitive divider and the switch injection need no correction. The
 * first two trials check that the range brackets the trip point, and any
 * trial that fails a check marks its search bad, so that no figure is
-* printed for it. The 50 ps step is needed, because with 0.5 ns decisions
+* printed for it. Ten halvings of the 60 mV range leave 59 uV. The 50 ps step is needed, because with 0.5 ns decisions
 * within 0.5 mV of the trip point came out wrong.
 
 .control
@@ -146,7 +146,7 @@ xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
     let hi_diff = 0
     let bad     = 0
     let k       = 0
-    while k < 14
+    while k < 12
 
       * next trial
       if k eq 0
