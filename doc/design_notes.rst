@@ -509,6 +509,50 @@ cap high adds load, so the loop crosses at 2.28 MHz in amplification
 against 2.69 MHz at ff_hot, and the steps settle less completely. No block
 was mended, and no row was added.
 
+8.2 Whole converter with mismatch
+---------------------------------
+
+``make mismatch`` runs dec8 and redund at ss_cold and ff_hot, each nominal
+and with the ten fixed mismatch seeds 1 to 10 (``signoff sim
+signoff/colsar.toml dec8 redund --corner ss_cold,ff_hot --samples 10``),
+with the extracted amplifier core and the other blocks as schematics. The
+table gives err_lsb for the nominal run and the ten seeds, on the commit
+that carries these notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Nominal
+     - Seeds 1 to 10
+     - Fitted offset, seeds
+   * - dec8
+     - ss_cold
+     - 0.50
+     - 0.20 to 0.59
+     - -0.46 to +1.50 LSB
+   * - dec8
+     - ff_hot
+     - 0.20
+     - 0.30 to 0.51
+     - -2.46 to -0.37 LSB
+   * - redund
+     - ss_cold
+     - 1.02
+     - 0.00 to 1.02
+     - -0.98 to +1.02 LSB
+   * - redund
+     - ff_hot
+     - 0.00
+     - 0.00 to 0.52
+     - -2.44 to -0.50 LSB
+
+Every code of every seed lies within 1.5 LSB of its line (1.02 LSB at
+worst, a single code step on the forced frames at ss_cold). No failure was
+met. The fitted offset of the ideal quantiser is -0.5 LSB, so the untrimmed
+offset error ranges from -1.96 to +2.0 LSB over these seeds.
+
 9. Sign-off run time
 ====================
 
