@@ -26,28 +26,42 @@ power-down sequence.
 
 The table gives each row of the specification and of the project's own
 configuration, with the worst figure over the corners from
-`signoff run signoff/colsar.toml` on commit a92887c at tt (1.80 V, 27 C),
+`signoff run signoff/colsar.toml` on commit bbe3964 at tt (1.80 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
-res and cap low). Every transistor figure comes from the schematic with
-estimated wire loads, and nothing is extracted yet. Rows that are not met or
-not built yet are listed in `signoff/pending`, which CI prints.
+res and cap low). The residue amplifier core is drawn, and every bench that
+holds it simulates its extraction (capacitance only). The other blocks are
+schematics with estimated wire loads. signoff's table labels every row of
+`colsar.toml` "on the schematic", because those blocks share each bench with
+the extracted core. Rows that are not met or not built yet are listed in
+`signoff/pending`, which CI prints. The estimates from .noise are marked.
 
 | Row | Bench | Limit | Worst figure (corner) | Source |
 |---|---|---|---|---|
-| DC linearity, 8 inputs | conv8 | 1.5 LSB | 0.52 LSB (ff_hot) | schematic |
-| Residue error, 250 mV steps | rastep | 1.9 mV | 0.60 mV (tt) | schematic; the row asks for the extracted core, not drawn yet |
-| Comparator 1 offset, 40 seeds | c1off | 10 mV | 3.83 mV (ss_cold) | schematic |
-| Conversion 2 us after pd release | wake | 1.5 LSB | 0.48 LSB (tt) | schematic |
-| Power-down current at 85 C | pdcur | 5 uA | 0.0065 uA (ff_hot) | schematic |
-| Analog power at 500 kS/s | conv8 | 0.8 mW | 0.105 mW (tt) | schematic |
-| Main function, stage-1 levels | dec8 | 1.5 LSB | 0.30 LSB (tt) | schematic |
-| Amplifier loop phase margin | raloop | 60 deg | 75.2 deg (ff_hot) | schematic |
-| Bias wake-up | biaswake | 2 us | 0.30 us (ss_cold) | schematic |
-| Last code before power-down delivered | wake | 0 lost | 0 (all) | schematic |
-| vin pin disturbance during conversion | vingate | 0.5 mV | 0.11 mV (ss_cold) | schematic |
-| 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.34 LSB (tt) | schematic |
+| DC linearity, 8 inputs | conv8 | 1.5 LSB | 0.51 LSB (tt) | schematic, extracted amplifier core |
+| Residue error, 250 mV steps | rastep | 1.9 mV | 0.94 mV (ss_cold) | extracted amplifier core, schematic loads |
+| Comparator 1 offset, 40 seeds, trial code 11100 | c1off | 10 mV | 4.60 mV (ss_cold) | schematic, driven from the real CDAC1 |
+| Conversion 2 us after pd release | wake | 1.5 LSB | 0.67 LSB (ss_cold) | schematic, extracted amplifier core |
+| Power-down current at 85 C | pdcur | 5 uA | 0.0071 uA (ff_hot) | schematic, extracted amplifier core |
+| Analog power at 500 kS/s | conv8 | 0.8 mW | 0.070 mW (tt) | schematic, extracted amplifier core |
+| Main function, stage-1 levels | dec8 | 1.5 LSB | 0.30 LSB (tt) | schematic, extracted amplifier core |
+| Amplifier loop phase margin | raloop | 60 deg | 73.2 deg (ff_hot) | extracted amplifier core |
+| Bias wake-up | biaswake | 2 us | 0.27 us (ss_cold) | extracted amplifier core |
+| Last code before power-down delivered | wake | 0 lost | 0 (all) | schematic, extracted amplifier core |
+| vin pin disturbance during conversion | vingate | 0.5 mV | 0.10 mV (ss_cold) | schematic |
+| Redundancy, stage 1 forced 13.5 codes wrong | redund | 1.5 LSB | 1.02 LSB (ss_cold) | schematic, extracted amplifier core |
+| Comparator 1 design gate, 40 seeds, both codes | c1off | 6 mV | 4.60 mV (ss_cold) | schematic |
+| Comparator 1 systematic offset, both codes | c1off | 1 mV | 0.38 mV (ss_cold) | schematic |
+| Comparator 1 noise, 3 sigma | c1noise | 1.5 mV | 0.69 mV (ff_hot) | estimate from .noise, schematic |
+| Amplifier noise at the input, rms | ranoise | 0.10 mV | 0.099 mV (ff_hot) | estimate from .noise, extracted amplifier core |
+| 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.72 LSB (tt) | schematic, extracted amplifier core |
 | SNDR, DNL, model agreement | model | 56 dB, 0.7 LSB, 1 LSB | not built | model |
 | Sequencer bench, reset test, flow | logic, flow | 0 | not built | RTL |
+
+`signoff run signoff/resamp.toml` passes on the same commit: no DRC error in
+KLayout's or Magic's rules, an LVS match through netgen, and a loop phase
+margin of at least 73.2 deg (ff_hot) on the extraction. The drawn core is
+38.6 um wide and 78.2 um high (3017 um2). `.ci/run` on a clean clone took
+14 min 52 s on 8 cores.
 
 The datasheet (doc/datasheet.rst) has the pins, the frame timing and the
 figures, doc/design_review.rst the review findings and doc/design_notes.rst
@@ -58,12 +72,15 @@ the failures met during design.
 On a fresh machine with the tools of section 3, from the repository root:
 
 ```
-make conv8      # builds the sequencer and converts the 8 inputs at typical, printing the codes
+make conv8      # builds the sequencer and the layout, and converts the 8 inputs at typical
 make test       # builds the sequencer and runs the measurement tests
+make layout     # draws the residue amplifier core into build/layout/resamp.gds
 ```
 
-`make signoff` runs the whole sign-off (about 9 minutes on 8 cores), and
-`.ci/run` does what CI does.
+`make signoff` runs the whole sign-off of both configurations (about
+15 minutes on 8 cores), and `.ci/run` does what CI does. `make mismatch` and
+`make crossings` run the recorded sweeps of doc/design_notes.rst (about 20
+and 5 minutes on 8 cores).
 
 ## 3. Tools
 
