@@ -10,7 +10,10 @@ single-ended) is sampled on the bottom plates of a 32-unit MIM array (CDAC1,
 1.70 pF) through transmission gates whose n-well follows the input while
 tracking. A 5-bit SAR loop compares the top plates against a reference array
 (C_h) sampled from the summing node at the same instant, so the amplifier's
-offset, switch injection and comparator kickback are common mode. The
+offset, switch injection and comparator kickback are common mode. C_h is a
+copy of the CDAC1 array whose groups reach their rails through copies of the
+reference switches, so both comparator inputs see the same source impedance
+during a decision. The
 residue is amplified by C_DAC1/C_f = 8 onto a 128-unit second DAC with a
 0.5 V span and converted by a 6-bit SAR loop. One bit is redundant and a
 half-unit offset in CDAC1 makes the output a plain sum, D = 32 D1 + D2,
@@ -75,37 +78,87 @@ power-down and clears every register, and its release runs the same wake-up.
 5. Performance
 ==============
 
-The table gives each row of the specification. Transistor figures come from
-the schematic with estimated wire loads at the corners tt (1.80 V, 27 C),
-ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
-res and cap low), from the run ``signoff run signoff/colsar.toml`` on commit
-a92887c. No figure comes from an extracted layout yet.
+The table gives each row of the specification and of the project's own
+configuration at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
+res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), from the
+run ``signoff run signoff/colsar.toml`` on commit bbe3964. The residue
+amplifier core is drawn, and every bench that holds it simulates its
+extraction (capacitance only). The other blocks are schematics with
+estimated wire loads. The noise figures are estimates from .noise.
 
-==============================  ==========  ===============================  ======================
-Row (bench)                     Limit       Worst figure (corner)            Source
-==============================  ==========  ===============================  ======================
-DC linearity (conv8)            1.5 LSB     0.52 LSB (ff_hot)                schematic
-Residue error, 250 mV (rastep)  1.9 mV      0.60 mV (tt)                     schematic (layout not
-                                                                             drawn yet)
-Comparator 1 offset (c1off)     10 mV       3.83 mV, 40 samples (ss_cold)    schematic
-Wake-up conversion (wake)       1.5 LSB     0.48 LSB (tt)                    schematic
-Power-down current (pdcur)      5 uA        0.0065 uA (ff_hot, 85 C)         schematic
-Analog power (conv8)            0.8 mW      0.105 mW (tt)                    schematic
-Decision levels (dec8)          1.5 LSB     0.30 LSB (tt)                    schematic
-Loop phase margin (raloop)      60 deg      75.2 deg (ff_hot)                schematic
-Bias wake-up (biaswake)         2 us        0.30 us (ss_cold)                schematic
-1 MS/s conversion (fast8)       1.5 LSB     0.34 LSB (tt)                    schematic, stretch
-Model SNDR, DNL, agreement      56 dB ...   not built                        model
-==============================  ==========  ===============================  ======================
+===================================  ==========  =================================  ==================================
+Row (bench)                          Limit       Worst figure (corner)              Source
+===================================  ==========  =================================  ==================================
+DC linearity (conv8)                 1.5 LSB     0.51 LSB (tt)                      schematic, extracted amplifier core
+Residue error, 250 mV (rastep)       1.9 mV      0.94 mV (ss_cold)                  extracted amplifier core
+Comparator 1 offset (c1off)          10 mV       4.60 mV, 40 samples (ss_cold)      schematic
+Wake-up conversion (wake)            1.5 LSB     0.67 LSB (ss_cold)                 schematic, extracted amplifier core
+Power-down current (pdcur)           5 uA        0.0071 uA (ff_hot, 85 C)           schematic, extracted amplifier core
+Analog power (conv8)                 0.8 mW      0.070 mW (tt)                      schematic, extracted amplifier core
+Decision levels (dec8)               1.5 LSB     0.30 LSB (tt)                      schematic, extracted amplifier core
+Loop phase margin (raloop)           60 deg      73.2 deg (ff_hot)                  extracted amplifier core
+Bias wake-up (biaswake)              2 us        0.27 us (ss_cold)                  extracted amplifier core
+Redundancy (redund)                  1.5 LSB     1.02 LSB (ss_cold)                 schematic, extracted amplifier core
+Comparator 1 design gate (c1off)     6 mV        4.60 mV, 40 samples (ss_cold)      schematic
+Comparator 1 noise (c1noise)         1.5 mV      0.69 mV, 3 sigma (ff_hot)          estimate from .noise
+Amplifier noise (ranoise)            0.10 mV     0.099 mV rms at the input (ff_hot)  estimate from .noise
+1 MS/s conversion (fast8)            1.5 LSB     0.72 LSB (tt)                      stretch
+Model SNDR, DNL, agreement           56 dB ...   not built                          model
+===================================  ==========  =================================  ==================================
+
+5.1 Power by pin
+----------------
+
+The supply and reference currents below are averages from conv8 over eight
+frames at 500 kS/s and from pdcur over the last 2 us of power-down at 85 C,
+in the same run. The vddd pin carries only the switch drivers of the
+macro. The sequencer's own standard cells are not simulated at transistor
+level, so their power is not included. No limit applies to vddd.
+
+========  ==================  ==================  ==================  ===========================
+Pin       Converting, tt      Converting,         Converting,         Power-down at 85 C,
+                              ss_cold             ff_hot              tt / ss_cold / ff_hot
+========  ==================  ==================  ==================  ===========================
+vdda      28.5 uA             27.3 uA             29.5 uA             2.3 / 1.7 / 6.3 nA
+vref      0.71 uA             0.82 uA             0.61 uA             0.09 / 0.15 / 0.29 nA
+vcm       0.007 uA            0.009 uA            0.005 uA            0.19 / 0.21 / 0.18 nA
+ibias     9.97 uA             9.92 uA             10.0 uA             0.11 / 0.04 / 0.37 nA
+vddd      0.46 uA (0.84 uW)   0.39 uA (0.64 uW)   0.58 uA (1.15 uW)   1.6 / 1.2 / 5.2 nA
+========  ==================  ==================  ==================  ===========================
+
+The analog power (vdda, vref, vcm and ibias) is 0.070 mW at tt, 0.061 mW at
+ss_cold and 0.079 mW at ff_hot, and the analog power-down current is
+0.0027, 0.0021 and 0.0071 uA at 85 C.
+
+5.2 Noise and offset of comparator 1
+------------------------------------
+
+Devices are silent in transient simulation, so the noise figures below are
+estimates from .noise at the operating point of each phase, from c1noise
+and ranoise in the same run.
+
+=====================================================  ==========  ==========  ==========
+Figure                                                 tt          ss_cold     ff_hot
+=====================================================  ==========  ==========  ==========
+Comparator 1 input noise, 3 sigma, at the top plates   0.58 mV     0.49 mV     0.69 mV
+Amplifier noise in amplification, rms, at the input    0.085 mV    0.075 mV    0.099 mV
+Comparator 1 offset without mismatch, code 11100       -0.09 mV    0.26 mV     -0.28 mV
+Comparator 1 offset without mismatch, code 00001       0.12 mV     -0.38 mV    0.31 mV
+=====================================================  ==========  ==========  ==========
+
+Over 40 fixed mismatch seeds at ss_cold, comparator 1 driven from the real
+CDAC1 has |mean| + 3 sigma of 4.60 mV at trial code 11100 and 4.55 mV at
+trial code 00001.
 
 The code error of conv8 at each corner is shown below (``make plots``).
 
 .. image:: plots/conv8_error.png
 
 Two frames at tt (``make plots``) show the sampling, the five stage-1
-decisions, the amplification and the stage-2 conversion. In frame 1
-(718.2 LSB) comparator 1 decides the last level 1.8 LSB early, so D1 = 22 and
-the amplifier swings below vcm, and the redundancy returns code 718.
+decisions, the amplification and the stage-2 conversion, with the extracted
+amplifier core. In frame 1 (718.2 LSB, 1.8 LSB below the stage-1 level at
+720) comparator 1 resolves D1 = 21, the amplifier settles about 110 mV above
+vcm, and the code is 717.
 
 .. image:: plots/frame_tt.png
 
@@ -117,6 +170,25 @@ the offset of the amplifier and comparator 2, which can be negative and then
 clips the lowest codes. The CDS stage must hold the black level above 0 V.
 The offset error of conv8 (the fitted offset less the -0.5 LSB of an ideal
 quantiser, no mismatch) is -0.04 LSB at tt, +0.35 LSB at ss_cold and
--0.88 LSB at ff_hot, so at ff_hot inputs below about 0.9 LSB read 0.
+-0.89 LSB at ff_hot, so at ff_hot inputs below about 0.9 LSB read 0. Over
+ten fixed mismatch seeds at ss_cold and ff_hot (``make mismatch``, dec8 and
+redund) it spans -1.96 to +2.0 LSB.
 The bench models the CDS stage as 10 kOhm with 0.5 pF, and the sampling
 settles through it in the 8 tracking clocks.
+
+7. Layout of the amplifier core
+===============================
+
+The residue amplifier core (OTA, bias cell, reset switch with its dummy, C_f
+and the six summing-node units) is drawn by layout/resamp.py in a column
+strip 38.6 um wide and 78.2 um high (3017 um2). The input pair is a common
+centroid of eight 3.75/0.5 fingers a side with end dummies, the tail, bias
+diodes, sources and mirror are interdigitated rows of identical units with
+end dummies, and the ten MIM units sit in one array of 30 positions, with
+C_f in the middle and dummies around. ``signoff run signoff/resamp.toml``
+finds no DRC error in KLayout's or Magic's rules and an LVS match through
+netgen, and the extraction adds 28 fF on sum and 19 fF on out. The picture
+below is made from the GDS by ``make layout-plot``.
+
+.. image:: plots/resamp_layout.png
+

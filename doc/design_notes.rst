@@ -22,7 +22,7 @@ follows.
 
    * - Bench
      - Simulated time
-     - CPU (ngspice, tt)
+     - CPU (ngspice, tt, first working converter)
    * - conv8, dec8
      - 18.3 us
      - 192 to 212 s
@@ -37,8 +37,13 @@ follows.
      - about 10 s
 
 Power-down stretches are cheap, so the wake bench costs 7 s a microsecond.
-Every run stays well inside 15 minutes of one thread. The time of the whole
-sign-off run is given in section 8.
+In the sign-off run on commit bbe3964, with the lower amplifier current and
+the extracted core, the runs took 128 to 145 s (conv8), 119 to 135 s
+(redund, 18.3 us), 289 to 331 s (wake, now 59.9 us with one 20.6 us
+power-down), 41 to 46 s (rastep) and 79 to 89 s for each c1off sample
+(24 transients of 153 ns behind the real CDAC1 at a 50 ps step). Every run
+stays well inside 15 minutes of one thread. The time of the whole sign-off
+run is given in section 9.
 
 2. Simulation set-up
 ====================
@@ -557,6 +562,11 @@ offset error ranges from -1.96 to +2.0 LSB over these seeds.
 ====================
 
 The whole ``signoff run signoff/colsar.toml -j 8`` on commit a92887c took
-9 min 8 s on 8 cores (56 min of CPU), within the 30 minute aim. ``.ci/run``
-on a clean clone, with the build of the sequencer and the tests, took
-9 min 9 s, of which the sign-off run was 536 s.
+9 min 8 s on 8 cores (56 min of CPU). On commit bbe3964 ``.ci/run`` on a
+clean clone, with the build of the sequencer and the layout, the tests and
+both configurations, took 14 min 52 s on 8 cores, within the 30 minute aim:
+877 s for colsar.toml and 6 s for resamp.toml. The c1off bench behind the
+real CDAC1 costs about 60 min of CPU for its 40 samples. Against
+comp1_offset the comparator-1 fault would rerun all 40 of them, so it is
+entered against comparator1_systematic_offset, the nominal c1off runs at
+the three corners, which took 88 s.
