@@ -50,7 +50,7 @@ The table gives each failing case, its severity, the fix and its coverage.
        the top-plate capacitance. Kickback, switch injection and the OTA's
        offset and sampled noise land on both inputs as common mode.
      - decision_levels (dec8 at tt), dc_linearity (conv8, every corner),
-       comp1_offset (c1off, driven from both source capacitances)
+       comp1_offset (c1off, driven from the real CDAC1, see L1)
    * - R3
      - The comparator 1 items of the redundancy budget overspent the 14 mV
        at the top plates, and stage 2 had no share. With -14.5 mV of stage-1
@@ -60,8 +60,9 @@ The table gives each failing case, its severity, the fix and its coverage.
      - The 16 codes of redundancy are split: 11.5 mV to stage 1 (a 6 mV
        design gate on the comparator 1 offset, 1.5 mV of noise, four 1 mV
        items) and 2 codes to stage 2. The 10 mV limit itself stays.
-     - comp1_offset (40 seeds); the 6 mV gate and a seeded whole-converter
-       run are make targets not yet recorded (signoff/pending)
+     - comp1_offset and comparator1_offset_gate (40 seeds), redundancy
+       (redund, every corner), and the recorded make target ``mismatch``
+       (dec8 and redund, ten seeds at ss_cold and ff_hot)
    * - R4
      - At ss, 1.62 V and -20 C no device of a plain transmission gate
        conducts from about 0.7 to 1.0 V, and the PMOS to VREF is at its
