@@ -285,7 +285,37 @@ module colsar_seq (
                               k == 5'd0  || k == 5'd2  || k == 5'd4);
     end
 
-  assign c1clk = strobe1 && !clk;
-  assign c2clk = strobe2 && !clk;
+  // Each strobe is the low phase of clk, gated by a latch-based cell, so the
+  // flow times it as a clock and no resizing of a plain AND can glitch it.
+  logic clk_n;
+  assign clk_n = !clk;
+
+  colsar_icg gate1 (.clk (clk_n), .enable (strobe1), .gclk (c1clk));
+  colsar_icg gate2 (.clk (clk_n), .enable (strobe2), .gclk (c2clk));
+
+endmodule
+
+// -----------------------------------------------------------------------------
+// colsar_icg  --  latch-based clock gate for the comparator strobes
+// -----------------------------------------------------------------------------
+
+// The flow defines COLSAR_KIT_ICG and gets the kit's gating cell. Simulation
+// uses the same latch-and-AND function.
+module colsar_icg (
+  input  logic clk,
+  input  logic enable,
+  output logic gclk
+);
+
+`ifdef COLSAR_KIT_ICG
+  sky130_fd_sc_hd__dlclkp_1 cell (.CLK (clk), .GATE (enable), .GCLK (gclk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gclk = clk && enable_latched;
+`endif
 
 endmodule
