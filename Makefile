@@ -86,3 +86,4 @@ plots: cosim layout
 	cd build/plots/bench && ngspice -b -r ../frame_tt.raw frame_tt.sp > ../frame_tt.log
 	$(PYTHON) doc/plots/plots.py frame build/plots/frame_tt.raw
 	$(PYTHON) doc/plots/plots.py linearity build/signoff/colsar
+	$(PYTHON) doc/plots/plots.py model build/signoff/colsar

@@ -6,6 +6,7 @@ this script and committed with it.
 
     python3 doc/plots/plots.py linearity build/signoff/colsar
     python3 doc/plots/plots.py frame build/plots/frame_tt.raw
+    python3 doc/plots/plots.py model build/signoff/colsar
 """
 
 import sys
@@ -86,5 +87,48 @@ def frame(raw):
     figure.savefig(HERE / "frame_tt.png")
 
 
+def model_records(folder):
+    """(corner, SNDR, spectrum, DNL, INL, header) of the corner with the lowest model SNDR."""
+    found = []
+    for records in sorted(Path(folder).glob("spec/model/*/model_records.txt")):
+        lines = records.read_text().splitlines()
+        header = lines[0]
+        sndr = float(header.split("SNDR ")[1].split(" dB")[0])
+        bins = np.array([float(line.split()[2]) for line in lines if line.startswith("bin ")])
+        rows = np.array([[float(v) for v in line.split()[1:]] for line in lines if line.startswith("code ")])
+        found.append((records.parent.name, sndr, bins, rows, header))
+    if not found:
+        raise SystemExit(f"error: no model_records.txt under {folder}/spec/model")
+    return min(found, key=lambda row: row[1])
+
+
+def model(folder):
+    corner, sndr, bins, rows, header = model_records(folder)
+    seed = header.split("worst seed ")[1].split(",")[0]
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=110)
+    frequency = np.arange(bins.size) / (2 * (bins.size - 1)) * 500
+    axis.plot(frequency, bins, linewidth=0.6)
+    axis.set_xlabel("frequency (kHz at 500 kS/s)")
+    axis.set_ylabel("dB relative to the signal")
+    axis.set_ylim(-140, 5)
+    axis.set_title(f"model spectrum, {corner}, seed {seed}: SNDR {sndr:.1f} dB (4096 points, -0.5 dBFS)",
+                   fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "model_spectrum.png")
+
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.2), dpi=110, sharex=True)
+    axes[0].plot(rows[:, 0], rows[:, 1], linewidth=0.6)
+    axes[0].set_ylabel("DNL (LSB)")
+    axes[1].plot(rows[:, 0], rows[:, 2], linewidth=0.6)
+    axes[1].set_ylabel("INL (LSB)")
+    axes[1].set_xlabel("code")
+    axes[0].set_title(f"model DNL and INL, {corner}, seed {seed}, 2^20-sample ramp", fontsize=9)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(HERE / "model_dnl_inl.png")
+
+
 if __name__ == "__main__":
-    {"linearity": linearity, "frame": frame}[sys.argv[1]](sys.argv[2])
+    {"linearity": linearity, "frame": frame, "model": model}[sys.argv[1]](sys.argv[2])

@@ -1,0 +1,167 @@
+# -----------------------------------------------------------------------------
+# model.py  --  behavioural model of the two-stage converter
+# -----------------------------------------------------------------------------
+"""Sample-by-sample model of colsar. The equations follow the converter as
+built (stage 1 against C_h, residue on C_f, stage 2 against its own window) and
+cite the reference analysis (Zeevi et al., "A 12-Bit High-Speed Column-Parallel
+Two-Stage Pipelined SAR Analog-to-Digital Converter for CMOS Image Sensors")
+by section and equation where a term comes from there. Voltages are in
+volts, capacitances in farads, and codes are integers."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+GROUPS1 = ("4", "3", "2", "1", "0", "a", "b")
+BITS1 = 5
+BITS2 = 6
+CODES = 1024
+
+
+# ---------------------------------------------------------------- parameters
+
+@dataclass
+class Parameters:
+    """Everything the model needs at one corner, nominal (no mismatch)."""
+
+    vref: float                       # reference at the arrays
+    temp_c: float                     # corner temperature
+
+    # stage 1: share of each group in the top-plate capacitance
+    weight1: dict                     # group -> C_group / C_top
+    c_top: float                      # whole top-plate capacitance
+    units1: dict                      # group -> (parallel units, series units)
+    sigma_unit1: float                # relative sigma of one CDAC1 unit
+
+    # comparator 1, at the top plates
+    offset1: float                    # systematic, from the decision run
+    sigma_offset1: float              # random, from the kit's pair coefficient
+    noise1: float                     # rms, estimate from .noise
+
+    # residue amplifier
+    gain: float                       # output volts per top-plate volt of residue
+    out_zero: float                   # output at zero residue
+    units_f: int                      # C_f units
+    sigma_unit_f: float
+    sigma_offset_amp: float           # random OTA offset, at the output
+    noise_amp: float                  # rms at the output, estimate from .noise
+
+    # stage 2
+    units2: dict                      # group -> units ("f" fixed, "5".."0", "d" dummy)
+    sigma_unit2: float
+    offset2: float                    # trip point minus ideal level, at the amplifier output
+    sigma_offset2: float
+    noise2: float
+
+    extra: dict = field(default_factory=dict)
+
+
+@dataclass
+class Instance:
+    """One mismatch draw of the converter."""
+
+    weight1: dict
+    c_top: float
+    gain: float
+    out_zero: float
+    level2: np.ndarray                # window level of each stage-2 code, volts
+    offset1: float
+    offset2: float
+
+
+# ---------------------------------------------------------------- mismatch
+
+def draw(params, rng=None):
+    """An instance with unit, pair and OTA mismatch from rng (None: nominal)."""
+    if rng is None:
+        unit = lambda count, sigma: np.ones(count)
+        normal = lambda sigma: 0.0
+    else:
+        unit = lambda count, sigma: 1.0 + sigma * rng.standard_normal(count)
+        normal = lambda sigma: sigma * rng.standard_normal()
+
+    # CDAC1 groups from independent units, the mismatch that Zeevi et al.
+    # bound in section III.A, eq. 2; half-units are two units in series
+    scale = {}
+    for group in GROUPS1:
+        parallel, series = params.units1[group]
+        if series == 1:
+            scale[group] = unit(parallel, params.sigma_unit1).mean()
+        else:
+            pair = unit(series, params.sigma_unit1)
+            scale[group] = series / np.sum(1.0 / pair)
+    nominal = {g: params.weight1[g] * params.c_top for g in GROUPS1}
+    c_top = params.c_top + sum(nominal[g] * (scale[g] - 1.0) for g in GROUPS1)
+    weight1 = {g: nominal[g] * scale[g] / c_top for g in GROUPS1}
+
+    # C_f sets the residue gain C_top/C_f together with the loop gain
+    c_f = unit(params.units_f, params.sigma_unit_f).mean()
+    gain = params.gain * (c_top / params.c_top) / c_f
+
+    # CDAC2 window levels: the fixed units and the set bits at vref, over all sampled units
+    units2 = {g: unit(n, params.sigma_unit2).sum() for g, n in params.units2.items()}
+    total2 = sum(units2.values())
+    codes = np.arange(2 ** BITS2)
+    level2 = units2["f"] * np.ones(codes.size)
+    for bit in range(BITS2):
+        level2 = level2 + units2[str(bit)] * ((codes >> bit) & 1)
+    level2 = params.vref * level2 / total2
+
+    return Instance(weight1=weight1, c_top=c_top, gain=gain,
+                    out_zero=params.out_zero + normal(params.sigma_offset_amp),
+                    level2=level2,
+                    offset1=params.offset1 + normal(params.sigma_offset1),
+                    offset2=params.offset2 + normal(params.sigma_offset2))
+
+
+# ---------------------------------------------------------------- conversion
+
+def top_level(inst, vref, code, half_a, half_b):
+    """Bottom-plate share of the top plates for a stage-1 code and half-units."""
+    level = np.zeros(np.shape(code))
+    for bit in range(BITS1):
+        level = level + inst.weight1[str(bit)] * ((code >> bit) & 1)
+    return vref * (level + inst.weight1["a"] * half_a + inst.weight1["b"] * half_b)
+
+
+def convert(x, params, inst, rng=None):
+    """Output codes for input voltages x. With rng, the noise sources are drawn."""
+    x = np.asarray(x, dtype=float)
+    noise = (lambda sigma: sigma * rng.standard_normal(x.shape)) if rng is not None \
+        else (lambda sigma: 0.0)
+    sampled = sum(inst.weight1.values())
+
+    # sampling: kT/C of the whole top-plate capacitance (Zeevi et al., section III.A, eq. 3)
+    kt_c = np.sqrt(BOLTZMANN * (params.temp_c + 273.15) / inst.c_top)
+    x_s = x + noise(kt_c / sampled)
+
+    # stage 1: trial code t against C_h with half-unit A at vref, two clocks a bit;
+    # c1 high (top plates above C_h) clears the trial bit
+    code1 = np.zeros(x.shape, dtype=int)
+    for bit in reversed(range(BITS1)):
+        trial = code1 | (1 << bit)
+        above = top_level(inst, params.vref, trial, 1, 0) - sampled * x_s \
+            - inst.offset1 - noise(params.noise1) > 0
+        code1 = np.where(above, code1, trial)
+
+    # residue: top plates on the summing node, both half-units at vref; the gain
+    # holds C_top/C_f, the loop's finite gain and the settling at 500 ns
+    # (Zeevi et al., section III.B, eqs. 5 to 8)
+    residue = sampled * x_s - top_level(inst, params.vref, code1, 1, 1)
+    out = inst.out_zero + inst.gain * residue + noise(params.noise_amp)
+
+    # stage 2: window level of trial c against the sampled output; c2 high clears the bit
+    code2 = np.zeros(x.shape, dtype=int)
+    for bit in reversed(range(BITS2)):
+        trial = code2 | (1 << bit)
+        above = inst.level2[trial] + inst.offset2 - out - noise(params.noise2) > 0
+        code2 = np.where(above, code2, trial)
+
+    # correction with one redundant bit, saturated
+    return np.clip(32 * code1 + code2, 0, CODES - 1)
+
+
+def nominal(params):
+    """The instance without mismatch."""
+    return draw(params, None)

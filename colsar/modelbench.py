@@ -1,0 +1,221 @@
+# -----------------------------------------------------------------------------
+# modelbench.py  --  model parameters from block runs, model figures
+# -----------------------------------------------------------------------------
+"""The model bench. At the corner that signoff sets, it simulates the blocks
+that give the model its parameters, the transistor converter on the eight
+conv8 inputs, and then the model over 20 fixed mismatch seeds.
+
+    python3 -m colsar.modelbench
+
+It prints sndr_db and dnl_lsb once for each seed, agree_lsb, and the
+parameters as figures, and leaves model_records.txt in $SIGNOFF_DIR for the
+datasheet's plots. Noise figures are estimates from .noise."""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from colsar import blocks, linearity, measure, model
+
+SEEDS = range(1, 21)
+POINTS = 4096
+CYCLES = 1031                  # prime, so every code is visited
+AMPLITUDE_DBFS = -0.5
+RAMP_SAMPLES = 2 ** 20
+FULL_SCALE = 1.0
+RASTEP_VIN = 544 / 1024
+RASTEP_CODES = (15, 17)
+
+
+# ---------------------------------------------------------------- block runs
+
+def simulate(env, folder):
+    """The figures of every block run, as {deck: {figure: value}}, and the conv8 log."""
+    runs = {
+        "c1caps":  ["weight_4", "weight_3", "weight_2", "weight_1", "weight_0",
+                    "weight_a", "weight_b", "ctop_ff"],
+        "s2off":   ["offset_mv"],
+        "rastep":  ["fin_0", "fin_1", "vref_m", "err_mv"],
+        "c1off":   ["offset_mv", "offset_low_mv"],
+        "c1noise": ["vn_rms_mv"],
+        "ranoise": ["out_rms_mv", "vin_rms_mv"],
+    }
+    found = {}
+    for name, wanted in runs.items():
+        started = time.time()
+        log = blocks.run_deck(f"bench/{name}.sp", name, folder, env)
+        found[name] = blocks.figures(log, wanted, name)
+        print(f"block run {name}: {time.time() - started:.0f} s", file=sys.stderr)
+    started = time.time()
+    conv8 = blocks.run_deck("bench/conv8.sp", "conv8", folder, env)
+    print(f"block run conv8: {time.time() - started:.0f} s", file=sys.stderr)
+    return found, conv8
+
+
+# ---------------------------------------------------------------- parameters
+
+def offset_sigma(netlist, cell, gate, pdk_root):
+    """Random offset of a differential pair from the kit's Vth coefficient."""
+    area, device = blocks.input_pair(netlist, cell, gate)
+    coefficient = blocks.kit_parameter(f"sw_mm_vth0_{device}", pdk_root)
+    return math.sqrt(2) * coefficient / math.sqrt(area), area
+
+
+def unit_sigma(sizes, pdk_root):
+    """Relative sigma of one MIM unit from the kit's area coefficient."""
+    widths = {size for size in sizes}
+    if len(widths) != 1:
+        raise blocks.BlockError(f"MIM units of unequal size {sorted(widths)} in one array")
+    width, length = widths.pop()
+    return blocks.kit_parameter("sw_mm_cmim", pdk_root) / math.sqrt(width * length)
+
+
+def parameters(found, netlist, temp_c, pdk_root):
+    """Model parameters from the block runs and the netlist."""
+    caps = found["c1caps"]
+    weight1 = {g: caps[f"weight_{g}"] for g in model.GROUPS1}
+    c_top = caps["ctop_ff"] * 1e-15
+
+    mim1 = blocks.mim_groups(netlist, "cdac1")
+    units1 = {str(bit): (len(mim1[("top", f"b{bit}")]), 1) for bit in range(model.BITS1)}
+    for half in ("a", "b"):
+        if len(mim1[("top", f"m{half}")]) != 1 or len(mim1[(f"m{half}", f"b{half}")]) != 1:
+            raise blocks.BlockError(f"half-unit {half} is not two units in series")
+        units1[half] = (1, 2)
+    sizes1 = [size for (top, _), group in mim1.items() if top in ("top", "ma", "mb") for size in group]
+
+    mim2 = blocks.mim_groups(netlist, "cdac2")
+    units2 = {bottom[1:]: len(group) for (top, bottom), group in mim2.items() if top == "top"}
+    if set(units2) != {"f", "5", "4", "3", "2", "1", "0", "d"}:
+        raise blocks.BlockError(f"cdac2 groups {sorted(units2)} are not f, 5..0 and d")
+    sizes2 = [size for group in mim2.values() for size in group]
+
+    mim_amp = blocks.mim_groups(netlist, "resamp")
+    feedback = mim_amp.get(("sum", "out"), []) + mim_amp.get(("out", "sum"), [])
+    if not feedback:
+        raise blocks.BlockError("resamp holds no MIM units between sum and out (C_f)")
+
+    # residue gain and zero from the two rastep frames, with the same weights
+    step = found["rastep"]
+    vref = step["vref_m"]
+    nominal = model.Instance(weight1=weight1, c_top=c_top, gain=1.0, out_zero=0.0,
+                             level2=np.zeros(1), offset1=0.0, offset2=0.0)
+    sampled = sum(weight1.values())
+    residues = [sampled * RASTEP_VIN - model.top_level(nominal, vref, code, 1, 1)
+                for code in RASTEP_CODES]
+    gain = (step["fin_0"] - step["fin_1"]) / (residues[0] - residues[1])
+    out_zero = (step["fin_0"] + step["fin_1"]) / 2 - gain * (residues[0] + residues[1]) / 2
+
+    sigma1, area1 = offset_sigma(netlist, "comp1", "inp", pdk_root)
+    sigma2, area2 = offset_sigma(netlist, "comp2", "inp", pdk_root)
+    sigma_amp, _ = offset_sigma(netlist, "resamp", "sum", pdk_root)
+    noise1 = found["c1noise"]["vn_rms_mv"] * 1e-3
+    offset1 = (found["c1off"]["offset_mv"] + found["c1off"]["offset_low_mv"]) / 2 * 1e-3
+
+    return model.Parameters(
+        vref=vref, temp_c=temp_c,
+        weight1=weight1, c_top=c_top, units1=units1, sigma_unit1=unit_sigma(sizes1, pdk_root),
+        offset1=offset1, sigma_offset1=sigma1, noise1=noise1,
+        gain=gain, out_zero=out_zero, units_f=len(feedback),
+        sigma_unit_f=unit_sigma(feedback, pdk_root), sigma_offset_amp=sigma_amp,
+        noise_amp=found["ranoise"]["out_rms_mv"] * 1e-3,
+        units2=units2, sigma_unit2=unit_sigma(sizes2, pdk_root),
+        offset2=found["s2off"]["offset_mv"] * 1e-3, sigma_offset2=sigma2,
+        # comparator 2 shares comparator 1's core at half the pair area
+        noise2=noise1 * math.sqrt(area1 / area2))
+
+
+# ---------------------------------------------------------------- figures
+
+def seed_figures(params, seed):
+    """(SNDR, largest |DNL|, sine codes, DNL, INL) of one mismatch seed."""
+    rng = np.random.default_rng(seed)
+    inst = model.draw(params, rng)
+    sine = measure.sine_input(POINTS, CYCLES, AMPLITUDE_DBFS, FULL_SCALE)
+    codes = model.convert(sine, params, inst, rng)
+    ramp = measure.ramp_input(RAMP_SAMPLES, FULL_SCALE, model.CODES)
+    dnl, inl = measure.dnl_inl(model.convert(ramp, params, inst, rng), model.CODES)
+    return measure.sndr_db(codes, CYCLES), float(np.max(np.abs(dnl))), codes, dnl, inl
+
+
+def agreement(params, conv8_log):
+    """(largest code difference, inputs, model codes, transistor codes) on conv8's inputs."""
+    rows = linearity.read_log(conv8_log)
+    lost = [index for index, row in rows.items() if row[2] <= 0.5]
+    if lost:
+        raise linearity.BenchError(f"transistor conversions {lost} came without dvalid")
+    inputs = [rows[i][0] for i in sorted(rows)]
+    transistor = [rows[i][1] for i in sorted(rows)]
+    modelled = model.convert(inputs, params, model.nominal(params))
+    worst, _ = measure.worst_difference(modelled, transistor)
+    return worst, inputs, modelled, transistor
+
+
+def write_records(path, best, worst):
+    """Spectrum and linearity records of the worst seed, for the datasheet plots."""
+    seed, sndr, codes, dnl, inl = worst
+    power = measure.spectrum(codes)
+    lines = [f"# model records, worst seed {seed}, SNDR {sndr:.2f} dB; best seed {best[0]}",
+             "# bin power_dbfs"]
+    reference = power[CYCLES]
+    lines += [f"bin {k} {10 * np.log10(max(p, 1e-30) / reference):.3f}" for k, p in enumerate(power)]
+    lines += ["# code dnl_lsb inl_lsb"]
+    lines += [f"code {k + 1} {d:.4f} {i:.4f}" for k, (d, i) in enumerate(zip(dnl, inl))]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print(f"error: model: {', '.join(missing)} not set; run under signoff", file=sys.stderr)
+        return 2
+    env = dict(os.environ)
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    folder = Path(env["SIGNOFF_DIR"]) / "blocks"
+    try:
+        found, conv8 = simulate(env, folder)
+        params = parameters(found, env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]),
+                            env["PDK_ROOT"])
+        results = [(seed, *seed_figures(params, seed)) for seed in SEEDS]
+        agree, inputs, modelled, transistor = agreement(params, conv8)
+    except (blocks.BlockError, linearity.BenchError, measure.MeasureError, KeyError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+
+    # parameters, as the block runs gave them
+    print(f"weight_msb = {params.weight1['4']:.6g}")
+    print(f"top_sampled_share = {sum(params.weight1.values()):.6g}")
+    print(f"c_top_ff = {params.c_top * 1e15:.6g}")
+    print(f"residue_gain = {params.gain * sum(params.weight1.values()):.6g}")
+    print(f"out_zero_mv = {(params.out_zero - 0.75 * params.vref) * 1e3:.6g}")
+    print(f"comp1_offset_mv = {params.offset1 * 1e3:.6g}")
+    print(f"stage2_offset_mv = {params.offset2 * 1e3:.6g}")
+    print(f"comp1_sigma_mv = {params.sigma_offset1 * 1e3:.6g}")
+    print(f"comp1_noise_mv = {params.noise1 * 1e3:.6g}")
+    print(f"amp_noise_mv = {params.noise_amp * 1e3:.6g}")
+    print(f"comp2_noise_mv = {params.noise2 * 1e3:.6g}")
+
+    # figures
+    for seed, sndr, dnl, *_ in results:
+        print(f"seed {seed}: SNDR {sndr:.3f} dB, largest |DNL| {dnl:.3f} LSB")
+    for _, sndr, *_ in results:
+        print(f"sndr_db = {sndr:.6g}")
+    for _, _, dnl, *_ in results:
+        print(f"dnl_lsb = {dnl:.6g}")
+    for x, m, t in zip(inputs, modelled, transistor):
+        print(f"input {x:.4f} V: model {int(m)}, transistors {int(t)}")
+    print(f"agree_lsb = {agree:.6g}")
+
+    by_sndr = sorted(results, key=lambda row: row[1])
+    write_records(Path(env["SIGNOFF_DIR"]) / "model_records.txt",
+                  (by_sndr[-1][0],), (by_sndr[0][0], by_sndr[0][1], *by_sndr[0][3:]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+# -----------------------------------------------------------------------------
+# test_model.py  --  model equations and its measurement code
+# -----------------------------------------------------------------------------
+
+import unittest
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from colsar import blocks, linearity, measure, model, modelbench
+
+CASES = Path(__file__).parent / "cases"
+LSB = 1.0 / 1024
+
+
+def ideal(share=0.9):
+    """Parameters of an ideal converter whose top plates keep share of their charge."""
+    units = {"4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "a": 0.5, "b": 0.5}
+    return model.Parameters(
+        vref=1.0, temp_c=27.0,
+        weight1={g: share * n / 32 for g, n in units.items()}, c_top=2e-12,
+        units1={"4": (16, 1), "3": (8, 1), "2": (4, 1), "1": (2, 1), "0": (1, 1),
+                "a": (1, 2), "b": (1, 2)},
+        sigma_unit1=0.0, offset1=0.0, sigma_offset1=0.0, noise1=0.0,
+        gain=8 / share, out_zero=0.75, units_f=4, sigma_unit_f=0.0,
+        sigma_offset_amp=0.0, noise_amp=0.0,
+        units2={"f": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "d": 1},
+        sigma_unit2=0.0, offset2=0.0, sigma_offset2=0.0, noise2=0.0)
+
+
+class Sndr(unittest.TestCase):
+
+    def test_ideal_quantiser(self):
+        x = measure.sine_input(4096, 1031, -0.5, 1.0)
+        codes = np.clip(np.floor(x * 1024), 0, 1023)
+        self.assertAlmostEqual(measure.sndr_db(codes, 1031), 61.5, delta=0.2)
+
+    def test_one_known_harmonic(self):
+        n = np.arange(4096)
+        tone = np.sin(2 * np.pi * 67 * n / 4096)
+        record = 500 + 400 * tone + 4 * np.sin(2 * np.pi * 3 * 67 * n / 4096)
+        self.assertAlmostEqual(measure.sndr_db(record, 67), 40.0, delta=0.01)
+
+    def test_signal_bin_out_of_range(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.sndr_db(np.ones(64), 40)
+
+    def test_incoherent_record_refused(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.sine_input(4096, 1024, -0.5, 1.0)
+
+
+class Dnl(unittest.TestCase):
+
+    def test_one_wide_code(self):
+        # code 500 is 1.5 LSB wide and code 501 only 0.5 LSB
+        edges = np.arange(1, 1024, dtype=float)
+        edges[500] += 0.5
+        ramp = measure.ramp_input(2 ** 20, 1024.0, 1024)
+        codes = np.searchsorted(edges, ramp, side="right")
+        dnl, inl = measure.dnl_inl(codes, 1024)
+        self.assertAlmostEqual(dnl[499], 0.5, delta=0.01)
+        self.assertAlmostEqual(dnl[500], -0.5, delta=0.01)
+        self.assertAlmostEqual(float(np.max(np.abs(dnl))), 0.5, delta=0.01)
+        self.assertAlmostEqual(float(np.max(np.abs(inl))), 0.5, delta=0.02)
+
+    def test_short_record_refused(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.dnl_inl(np.arange(1024), 1024)
+
+
+class Agreement(unittest.TestCase):
+
+    def test_worst_in_both_orders(self):
+        first, second = [10, 0, 7], [0, 2, 7]
+        self.assertEqual(measure.worst_difference(first, second), (10.0, 0))
+        self.assertEqual(measure.worst_difference(second, first), (10.0, 0))
+        self.assertEqual(measure.worst_difference([1, 5, 3], [1, 2, 4]), (3.0, 1))
+        self.assertEqual(measure.worst_difference([1, 2, 4], [1, 5, 3]), (3.0, 1))
+
+    def test_unequal_lengths_refused(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.worst_difference([1, 2], [1])
+
+    def test_missing_transistor_log(self):
+        with self.assertRaisesRegex(linearity.BenchError, "no vin_N"):
+            modelbench.agreement(ideal(), "")
+
+    def test_garbled_transistor_log(self):
+        with self.assertRaises(linearity.BenchError):
+            modelbench.agreement(ideal(), (CASES / "garbled_run.log").read_text())
+
+    def test_agreement_on_conv8_log(self):
+        worst, inputs, modelled, transistor = modelbench.agreement(
+            ideal(), (CASES / "conv8_run.log").read_text())
+        self.assertEqual(len(inputs), 8)
+        self.assertEqual(list(modelled), [int(x * 1024) for x in inputs])
+        self.assertLessEqual(worst, 2)
+
+
+class Equations(unittest.TestCase):
+
+    def test_ideal_converter_is_a_quantiser(self):
+        x = np.random.default_rng(3).uniform(0, 1, 5000)
+        codes = model.convert(x, ideal(), model.nominal(ideal()))
+        self.assertTrue(np.array_equal(codes, np.floor(x * 1024).astype(int)))
+
+    def test_redundancy_absorbs_stage1_offset(self):
+        x = np.random.default_rng(4).uniform(0.02, 0.98, 5000)
+        for lsb in (-13, 13):
+            params = replace(ideal(), offset1=lsb * LSB * 0.9)
+            codes = model.convert(x, params, model.nominal(params))
+            self.assertTrue(np.array_equal(codes, np.floor(x * 1024).astype(int)), lsb)
+
+    def test_stage2_offset_shifts_codes(self):
+        params = replace(ideal(), offset2=-2 * 8 * LSB)
+        x = np.array([0.3001, 0.6001])
+        codes = model.convert(x, params, model.nominal(params))
+        self.assertEqual(list(codes), [int(v * 1024) + 2 for v in x])
+
+    def test_short_msb_group_lowers_sndr(self):
+        params = ideal()
+        short = replace(params, weight1=dict(params.weight1, **{"4": params.weight1["4"] * 15 / 16}))
+        x = measure.sine_input(4096, 1031, -0.5, 1.0)
+        good = measure.sndr_db(model.convert(x, params, model.nominal(params)), 1031)
+        bad = measure.sndr_db(model.convert(x, short, model.nominal(short)), 1031)
+        self.assertGreater(good, 61)
+        self.assertLess(bad, 50)
+
+
+class BlockLogs(unittest.TestCase):
+
+    def test_missing_figure(self):
+        with self.assertRaisesRegex(blocks.BlockError, "no line 'offset_mv"):
+            blocks.figures("vdiff = 1\n", ["offset_mv"], "c1off")
+
+    def test_garbled_figure(self):
+        with self.assertRaisesRegex(blocks.BlockError, "not a number"):
+            blocks.figures("offset_mv = 1.2.3x\n", ["offset_mv"], "c1off")
+
+    def test_figures_read(self):
+        self.assertEqual(blocks.figures("a = 1\nweight_4 = 0.45\n", ["weight_4"], "x"),
+                         {"weight_4": 0.45})
+
+
+if __name__ == "__main__":
+    unittest.main()
