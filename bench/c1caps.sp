@@ -57,10 +57,15 @@ xcomp1   top ref clk outp outn vdd vss comp1
 .ac lin 1 {freq} {freq}
 
 .control
+  * run 0 has every group on vss and gives the coupling from the vref pin
+  * (PMOS wells and switch junctions) that is not a group's own; it is taken
+  * off each group's figure
   setplot const
   let fr = 1e6
-  let n  = 0
-  while n < 8
+  let base_re = 0
+  let base_im = 0
+  let n = 0
+  while n < 9
     alterparam g4 = 0
     alterparam g3 = 0
     alterparam g2 = 0
@@ -70,60 +75,71 @@ xcomp1   top ref clk outp outn vdd vss comp1
     alterparam gb = 0
     alterparam vac = 1
     alterparam iac = 0
-    if n eq 0
+    if n eq 1
       alterparam g4 = 1
     end
-    if n eq 1
+    if n eq 2
       alterparam g3 = 1
     end
-    if n eq 2
+    if n eq 3
       alterparam g2 = 1
     end
-    if n eq 3
+    if n eq 4
       alterparam g1 = 1
     end
-    if n eq 4
+    if n eq 5
       alterparam g0 = 1
     end
-    if n eq 5
+    if n eq 6
       alterparam ga = 1
     end
-    if n eq 6
+    if n eq 7
       alterparam gb = 1
     end
-    if n eq 7
+    if n eq 8
       alterparam vac = 0
       alterparam iac = 1
     end
     reset
     run
-    let mag = abs(v(top))
-    set mag_s = $&mag
+    let vre = real(v(top))
+    let vim = imag(v(top))
+    set vre_s = $&vre
+    set vim_s = $&vim
     setplot const
     destroy all
-    let mag = $mag_s
+    let vre = $vre_s
+    let vim = $vim_s
     if n eq 0
+      let base_re = vre
+      let base_im = vim
+      let mag = sqrt(vre^2 + vim^2)
+      echo vref_coupling = $&mag
+    end
+    let mag = sqrt((vre - base_re)^2 + (vim - base_im)^2)
+    if n eq 1
       echo weight_4 = $&mag
     end
-    if n eq 1
+    if n eq 2
       echo weight_3 = $&mag
     end
-    if n eq 2
+    if n eq 3
       echo weight_2 = $&mag
     end
-    if n eq 3
+    if n eq 4
       echo weight_1 = $&mag
     end
-    if n eq 4
+    if n eq 5
       echo weight_0 = $&mag
     end
-    if n eq 5
+    if n eq 6
       echo weight_a = $&mag
     end
-    if n eq 6
+    if n eq 7
       echo weight_b = $&mag
     end
-    if n eq 7
+    if n eq 8
+      let mag = sqrt(vre^2 + vim^2)
       let ctop = 1e15 / (2 * pi * fr * mag)
       echo ctop_ff = $&ctop
     end
