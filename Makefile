@@ -13,7 +13,7 @@ RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
 LAYOUT  := build/layout/resamp.gds
 
-.PHONY: all cosim layout layout-plot test conv8 signoff ron mismatch crossings comp-check plots clean
+.PHONY: all cosim layout layout-plot test logic conv8 signoff ron mismatch crossings comp-check plots clean
 
 all: cosim layout
 
@@ -46,6 +46,10 @@ layout-plot: $(LAYOUT)
 
 test: cosim
 	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# Sequencer bench and reset test in Icarus; fails unless both figures are zero
+logic:
+	$(PYTHON) tb/run_logic.py --check
 
 conv8: cosim layout
 	$(SIGNOFF) sim $(CONFIG) conv8 --corner tt
