@@ -77,17 +77,17 @@ module colsar_seq_tb;
   // ---------------------------------------------------------------- clock
 
   real half_period = 31.25;
-  real t_rise      = 0.0;
-  real t_fall      = 0.0;
+  real rise_time      = 0.0;
+  real fall_time      = 0.0;
 
   // The edge times are stored before clk moves, so a strobe handler in the same
   // time step always sees the edge that caused it.
   initial forever begin
     #(half_period);
-    t_rise = $realtime;
+    rise_time = $realtime;
     clk    = 1'b1;
     #(half_period);
-    t_fall = $realtime;
+    fall_time = $realtime;
     clk    = 1'b0;
   end
 
@@ -106,7 +106,6 @@ module colsar_seq_tb;
   int    case_checks      [0:2*CASES-1];
   int    case_failures    [0:2*CASES-1];
   int    case_conversions [0:2*CASES-1];
-  string case_notes       [0:2*CASES-1];
 
   initial begin
     case_names[POWER_UP]   = "power_up";
@@ -121,26 +120,25 @@ module colsar_seq_tb;
       case_checks[i]      = 0;
       case_failures[i]    = 0;
       case_conversions[i] = 0;
-      case_notes[i]       = "";
     end
   end
 
-  function automatic int slot_of(input int which);
+  function automatic int case_slot(input int which);
     return which + CASES * rate;
   endfunction
 
   task automatic fail(input int which, input string message);
     checks++;
     failures++;
-    case_failures[slot_of(which)]++;
+    case_failures[case_slot(which)]++;
     $display("FAIL %s %0d MHz cycle %0d: %s", case_names[which], mhz, cycle, message);
   endtask
 
   // ---------------------------------------------------------------- analog model
 
   real vin       = 0.0;     // input in LSB
-  real x_held    = 0.0;     // input on the CDAC1 bottom plates
-  real vres      = VCM;     // residue on CDAC2
+  real vin_held    = 0.0;     // input on the CDAC1 bottom plates
+  real residue      = VCM;     // residue on CDAC2
   real c1_offset = 0.0;     // comparator 1 offset in LSB, positive towards "level above"
 
   function automatic real level1_lsb();
@@ -159,10 +157,10 @@ module colsar_seq_tb;
 
   function automatic real amplifier_out();
     if (rst_amp !== 1'b0 || tsw1 !== 1'b1 || hsw1 !== 1'b0) return VCM;
-    return VCM + AMP_GAIN * (x_held - level1_lsb()) * LSB;
+    return VCM + AMP_GAIN * (vin_held - level1_lsb()) * LSB;
   endfunction
 
-  always @(negedge smp1) x_held = vin;
+  always @(negedge smp1) vin_held = vin;
 
   always @(negedge tsw2)
     if (smp2 === 1'b1) begin
@@ -171,7 +169,7 @@ module colsar_seq_tb;
               "residue sampled while the amplifier is not amplifying");
         `CHECK(dp1[6:5] === 2'b11 && dn1[6:5] === 2'b00, "residue sampled without both half-units at VREF");
       end
-      vres = amplifier_out();
+      residue = amplifier_out();
     end
 
   // ---------------------------------------------------------------- strobes and comparators
@@ -180,45 +178,45 @@ module colsar_seq_tb;
     return a - b < 1.0e-6 && b - a < 1.0e-6;
   endfunction
 
-  real c1_rise = 0.0;
-  real c2_rise = 0.0;
+  real c1clk_rise = 0.0;
+  real c2clk_rise = 0.0;
 
   always @(posedge c1clk) begin
     if (checking) stage1_strobe();
-    c1 <= #(DECISION_NS) (level1_lsb() + c1_offset > x_held);
+    c1 <= #(DECISION_NS) (level1_lsb() + c1_offset > vin_held);
   end
 
   always @(negedge c1clk)
     if (checking)
-      `CHECK(clk === 1'b1 && same($realtime, t_rise) && same($realtime - c1_rise, half_period),
-            $sformatf("c1clk pulse of %.3f ns is not the low phase of the clock", $realtime - c1_rise));
+      `CHECK(clk === 1'b1 && same($realtime, rise_time) && same($realtime - c1clk_rise, half_period),
+            $sformatf("c1clk pulse of %.3f ns is not the low phase of the clock", $realtime - c1clk_rise));
 
   always @(posedge c2clk) begin
     if (checking) stage2_strobe();
-    c2 <= #(DECISION_NS) (level2_volts() > vres);
+    c2 <= #(DECISION_NS) (level2_volts() > residue);
   end
 
   always @(negedge c2clk)
     if (checking)
-      `CHECK(clk === 1'b1 && same($realtime, t_rise) && same($realtime - c2_rise, half_period),
-            $sformatf("c2clk pulse of %.3f ns is not the low phase of the clock", $realtime - c2_rise));
+      `CHECK(clk === 1'b1 && same($realtime, rise_time) && same($realtime - c2clk_rise, half_period),
+            $sformatf("c2clk pulse of %.3f ns is not the low phase of the clock", $realtime - c2clk_rise));
 
   always @(dvalid)
-    if (checking) `CHECK(same($realtime, t_rise) || rst_n !== 1'b1, "dvalid moves away from a rising clock edge");
+    if (checking) `CHECK(same($realtime, rise_time) || rst_n !== 1'b1, "dvalid moves away from a rising clock edge");
 
   // ---------------------------------------------------------------- expected sequence
 
   int  mode          = RESET;
-  real t_cycle       = 0.0;
-  int  fs_cur        = -1000;     // cycle of k = 0 of the current frame
-  int  fs_prev       = -1000;
+  real cycle_time       = 0.0;
+  int  frame_start        = -1000;     // cycle of k = 0 of the current frame
+  int  previous_start       = -1000;
   int  phase         = 0;
   bit  entering      = 1'b0;
   int  wake_start    = 0;
   int  release_edge  = 0;
   int  lost_since    = 0;
-  real t_pd_fall     = 0.0;
-  real t_rst_rise    = 0.0;
+  real pd_fall_time     = 0.0;
+  real reset_release_time    = 0.0;
   int  frame_c1      = 0;
   int  frame_c2      = 0;
   bit  frame_counted = 1'b0;
@@ -232,23 +230,23 @@ module colsar_seq_tb;
 
   event cycle_done;
 
-  logic       hi_smp1, hi_tsw1, hi_hsw1, hi_rst_amp, hi_smp2, hi_tsw2, hi_fix2;
-  logic       hi_ready, hi_pd_ana, hi_rst_n;
-  logic [6:0] hi_dp1, hi_dn1;
-  logic [5:0] hi_dp2, hi_dn2;
-  logic       prev_hi_ready = 1'b0, prev_hi_smp1 = 1'b0, prev_dvalid = 1'b0;
+  logic       high_smp1, high_tsw1, high_hsw1, high_rst_amp, high_smp2, high_tsw2, high_fix2;
+  logic       high_ready, high_pd_ana, high_rst_n;
+  logic [6:0] high_dp1, high_dn1;
+  logic [5:0] high_dp2, high_dn2;
+  logic       previous_ready = 1'b0, previous_smp1 = 1'b0, previous_dvalid = 1'b0;
 
   // ---------------------------------------------------------------- conversions in flight
 
-  real conv_x      [0:SLOTS-1];
-  real conv_offset [0:SLOTS-1];
-  int  conv_fs     [0:SLOTS-1];
-  int  conv_case   [0:SLOTS-1];
-  int  conv_serial [0:SLOTS-1];
-  int  conv_c1     [0:SLOTS-1];
-  int  conv_c2     [0:SLOTS-1];
-  int  conv_head  = 0;
-  int  conv_count = 0;
+  real pending_input      [0:SLOTS-1];
+  real pending_offset [0:SLOTS-1];
+  int  pending_start     [0:SLOTS-1];
+  int  pending_case   [0:SLOTS-1];
+  int  pending_serial [0:SLOTS-1];
+  int  pending_c1     [0:SLOTS-1];
+  int  pending_c2     [0:SLOTS-1];
+  int  pending_head  = 0;
+  int  pending_count = 0;
 
   int  samples   = 0;
   int  resolved  = 0;
@@ -259,50 +257,50 @@ module colsar_seq_tb;
 
   real input_x      [$];
   real input_offset [$];
-  int  vin_case     = POWER_UP;
+  int  input_case     = POWER_UP;
 
-  function automatic int slot(input int index);
-    return (conv_head + index) % SLOTS;
+  function automatic int pending_slot(input int index);
+    return (pending_head + index) % SLOTS;
   endfunction
 
   task automatic record_sample();
-    int s;
-    `CHECK(x_held == vin, $sformatf("input %.4f held, %.4f applied", x_held, vin));
-    if (conv_count == SLOTS) begin
+    int index;
+    `CHECK(vin_held == vin, $sformatf("input %.4f held, %.4f applied", vin_held, vin));
+    if (pending_count == SLOTS) begin
       `CHECK(1'b0, "more conversions in flight than the pipeline holds");
       return;
     end
-    s = slot(conv_count);
-    conv_x[s]      = x_held;
-    conv_offset[s] = c1_offset;
-    conv_fs[s]     = fs_cur;
-    conv_case[s]   = vin_case;
-    conv_c1[s]     = 0;
-    conv_c2[s]     = 0;
+    index = pending_slot(pending_count);
+    pending_input[index]      = vin_held;
+    pending_offset[index] = c1_offset;
+    pending_start[index]     = frame_start;
+    pending_case[index]   = input_case;
+    pending_c1[index]     = 0;
+    pending_c2[index]     = 0;
     samples++;
-    conv_serial[s] = samples;
-    conv_count++;
-    case_conversions[slot_of(vin_case)]++;
+    pending_serial[index] = samples;
+    pending_count++;
+    case_conversions[case_slot(input_case)]++;
   endtask
 
   task automatic drop_head();
-    conv_head = (conv_head + 1) % SLOTS;
-    conv_count--;
+    pending_head = (pending_head + 1) % SLOTS;
+    pending_count--;
     resolved++;
   endtask
 
   task automatic discard_all();
-    discarded += conv_count;
-    conv_head  = 0;
-    conv_count = 0;
+    discarded += pending_count;
+    pending_head  = 0;
+    pending_count = 0;
   endtask
 
   // Expected codes come from the input alone. D1 is what a SAR finds with a
   // comparator whose levels sit at 32k + 16 + offset, and D2 the residue left.
-  task automatic check_code(input int s);
-    real x      = conv_x[s];
-    real offset = conv_offset[s];
-    int  which  = conv_case[s];
+  task automatic check_code(input int index);
+    real x      = pending_input[index];
+    real offset = pending_offset[index];
+    int  which  = pending_case[index];
     int  want_code, want_d1, nominal_d1, want_d2;
 
     want_code  = x < 0.0 ? 0 : x >= 1023.0 ? 1023 : $rtoi($floor(x));
@@ -319,30 +317,30 @@ module colsar_seq_tb;
 
     `CHECK_IN(which, dout === want_code,
              $sformatf("input %.4f LSB (offset %.2f): dout %0d, want %0d", x, offset, dout, want_code));
-    if (conv_serial[s] == last_serial && dout === want_code) last_delivered++;
+    if (pending_serial[index] == last_serial && dout === want_code) last_delivered++;
     `CHECK_IN(which, d1 === want_d1 && d2 === want_d2,
              $sformatf("input %.4f LSB (offset %.2f): d1 %0d d2 %0d, want %0d %0d", x, offset, d1, d2, want_d1, want_d2));
-    `CHECK_IN(which, conv_c1[s] == 5, $sformatf("%0d c1clk pulses for the sample of cycle %0d", conv_c1[s], conv_fs[s] + 8));
-    `CHECK_IN(which, conv_c2[s] == 6, $sformatf("%0d c2clk pulses for the residue of cycle %0d", conv_c2[s], conv_fs[s] + 25));
+    `CHECK_IN(which, pending_c1[index] == 5, $sformatf("%0d c1clk pulses for the sample of cycle %0d", pending_c1[index], pending_start[index] + 8));
+    `CHECK_IN(which, pending_c2[index] == 6, $sformatf("%0d c2clk pulses for the residue of cycle %0d", pending_c2[index], pending_start[index] + 25));
   endtask
 
   task automatic scoreboard();
-    int s;
+    int index;
     if (dvalid === 1'b1) begin
-      s = slot(0);
-      if (prev_dvalid === 1'b1)
+      index = pending_slot(0);
+      if (previous_dvalid === 1'b1)
         `CHECK(1'b0, "dvalid high for more than one clock");
-      else if (conv_count == 0 || conv_fs[s] + 39 > cycle)
+      else if (pending_count == 0 || pending_start[index] + 39 > cycle)
         `CHECK(1'b0, $sformatf("dvalid with code %0d and no sample due", dout));
-      else if (conv_fs[s] + 39 == cycle) begin
-        check_code(s);
+      else if (pending_start[index] + 39 == cycle) begin
+        check_code(index);
         drop_head();
       end
     end
-    while (conv_count > 0 && conv_fs[slot(0)] + 39 <= cycle) begin
-      s = slot(0);
-      `CHECK_IN(conv_case[s], 1'b0,
-               $sformatf("no code for the input %.4f sampled at cycle %0d", conv_x[s], conv_fs[s] + 8));
+    while (pending_count > 0 && pending_start[pending_slot(0)] + 39 <= cycle) begin
+      index = pending_slot(0);
+      `CHECK_IN(pending_case[index], 1'b0,
+               $sformatf("no code for the input %.4f sampled at cycle %0d", pending_input[index], pending_start[index] + 8));
       drop_head();
     end
   endtask
@@ -354,42 +352,42 @@ module colsar_seq_tb;
   endfunction
 
   task automatic stage1_strobe();
-    int offset_in_frame = cycle - fs_cur;
-    c1_rise = $realtime;
-    `CHECK(clk === 1'b0 && same($realtime, t_fall), "c1clk rises away from a falling clock edge");
+    int offset_in_frame = cycle - frame_start;
+    c1clk_rise = $realtime;
+    `CHECK(clk === 1'b0 && same($realtime, fall_time), "c1clk rises away from a falling clock edge");
     `CHECK(mode == RUN && odd_between(offset_in_frame, 9, 17),
           $sformatf("c1clk pulse at k = %0d outside the stage-1 decisions (mode %0d)", offset_in_frame, mode));
     `CHECK(smp1 === 1'b0 && tsw1 === 1'b0 && hsw1 === 1'b0, "comparator 1 strobed with an input or top switch closed");
     `CHECK((dp1 ^ dn1) === 7'h7f && dp1[5] === 1'b1 && dp1[6] === 1'b0,
           $sformatf("comparator 1 strobed with dp1 %b dn1 %b", dp1, dn1));
     if (offset_in_frame >= 0 && offset_in_frame < 32) frame_c1++;
-    for (int i = 0; i < conv_count; i++)
-      if (cycle - conv_fs[slot(i)] >= 8 && cycle - conv_fs[slot(i)] <= 18) conv_c1[slot(i)]++;
+    for (int i = 0; i < pending_count; i++)
+      if (cycle - pending_start[pending_slot(i)] >= 8 && cycle - pending_start[pending_slot(i)] <= 18) pending_c1[pending_slot(i)]++;
   endtask
 
   task automatic stage2_strobe();
-    int offset_in_frame = cycle - fs_cur;
+    int offset_in_frame = cycle - frame_start;
     bit allowed;
-    c2_rise = $realtime;
-    `CHECK(clk === 1'b0 && same($realtime, t_fall), "c2clk rises away from a falling clock edge");
+    c2clk_rise = $realtime;
+    `CHECK(clk === 1'b0 && same($realtime, fall_time), "c2clk rises away from a falling clock edge");
     allowed = (mode != RESET && mode != RESET_WAKE) &&
               (odd_between(offset_in_frame, 1, 5) || odd_between(offset_in_frame, 27, 37) ||
-               odd_between(cycle - fs_prev, 33, 37));
+               odd_between(cycle - previous_start, 33, 37));
     `CHECK(allowed, $sformatf("c2clk pulse at k = %0d outside the stage-2 decisions (mode %0d)", offset_in_frame, mode));
     `CHECK(smp2 === 1'b0 && tsw2 === 1'b0 && fix2 === 1'b1, "comparator 2 strobed with CDAC2 not on its references");
     `CHECK((dp2 ^ dn2) === 6'h3f, $sformatf("comparator 2 strobed with dp2 %b dn2 %b", dp2, dn2));
     if (offset_in_frame >= 0 && offset_in_frame < 32) frame_c2++;
-    for (int i = 0; i < conv_count; i++)
-      if (cycle - conv_fs[slot(i)] >= 26 && cycle - conv_fs[slot(i)] <= 38) conv_c2[slot(i)]++;
+    for (int i = 0; i < pending_count; i++)
+      if (cycle - pending_start[pending_slot(i)] >= 26 && cycle - pending_start[pending_slot(i)] <= 38) pending_c2[pending_slot(i)]++;
   endtask
 
   // ---------------------------------------------------------------- snapshots
 
-  task automatic take_high_snapshot();
-    hi_smp1  = smp1;  hi_tsw1 = tsw1; hi_hsw1 = hsw1; hi_rst_amp = rst_amp;
-    hi_smp2  = smp2;  hi_tsw2 = tsw2; hi_fix2 = fix2;
-    hi_dp1   = dp1;   hi_dn1  = dn1;  hi_dp2  = dp2;  hi_dn2     = dn2;
-    hi_ready = ready; hi_pd_ana = pd_ana; hi_rst_n = rst_n;
+  task automatic take_snapshot();
+    high_smp1  = smp1;  high_tsw1 = tsw1; high_hsw1 = hsw1; high_rst_amp = rst_amp;
+    high_smp2  = smp2;  high_tsw2 = tsw2; high_fix2 = fix2;
+    high_dp1   = dp1;   high_dn1  = dn1;  high_dp2  = dp2;  high_dn2     = dn2;
+    high_ready = ready; high_pd_ana = pd_ana; high_rst_n = rst_n;
   endtask
 
   // ---------------------------------------------------------------- per-clock checks
@@ -401,78 +399,78 @@ module colsar_seq_tb;
           $sformatf("an output is unknown: dp1 %b dn1 %b dp2 %b dn2 %b dout %b d1 %b d2 %b, others %b",
                     dp1, dn1, dp2, dn2, dout, d1, d2,
                     {smp1, tsw1, hsw1, c1clk, rst_amp, pd_ana, smp2, tsw2, fix2, c2clk, dvalid, ready}));
-    `CHECK((hi_dp1 & hi_dn1) == 0 && (dp1 & dn1) == 0, "a CDAC1 group is on VREF and VSS at once");
-    `CHECK((hi_dp2 & hi_dn2) == 0 && (dp2 & dn2) == 0, "a CDAC2 group is on VREF and VSS at once");
-    `CHECK(!(hi_smp1 && (hi_dp1 | hi_dn1)) && !(smp1 && (dp1 | dn1)), "CDAC1 bottom plates on VIN and a reference at once");
-    `CHECK(!(hi_smp2 && (hi_fix2 || hi_dp2 || hi_dn2)) && !(smp2 && (fix2 || dp2 || dn2)),
+    `CHECK((high_dp1 & high_dn1) == 0 && (dp1 & dn1) == 0, "a CDAC1 group is on VREF and VSS at once");
+    `CHECK((high_dp2 & high_dn2) == 0 && (dp2 & dn2) == 0, "a CDAC2 group is on VREF and VSS at once");
+    `CHECK(!(high_smp1 && (high_dp1 | high_dn1)) && !(smp1 && (dp1 | dn1)), "CDAC1 bottom plates on VIN and a reference at once");
+    `CHECK(!(high_smp2 && (high_fix2 || high_dp2 || high_dn2)) && !(smp2 && (fix2 || dp2 || dn2)),
           "CDAC2 bottom plates on the amplifier and a reference at once");
   endtask
 
   task automatic stage1_powered_down();
-    `WANT_BOTH("smp1", hi_smp1, smp1, 0)
-    `WANT_BOTH("tsw1", hi_tsw1, tsw1, 1)
-    `WANT_BOTH("hsw1", hi_hsw1, hsw1, 1)
-    `WANT_BOTH("rst_amp", hi_rst_amp, rst_amp, 1)
-    `WANT_BOTH("pd_ana", hi_pd_ana, pd_ana, 1)
-    `WANT_BOTH("ready", hi_ready, ready, 0)
-    `CHECK(hi_dp1 === 7'h00 && hi_dn1 === 7'h7f && dp1 === 7'h00 && dn1 === 7'h7f,
+    `WANT_BOTH("smp1", high_smp1, smp1, 0)
+    `WANT_BOTH("tsw1", high_tsw1, tsw1, 1)
+    `WANT_BOTH("hsw1", high_hsw1, hsw1, 1)
+    `WANT_BOTH("rst_amp", high_rst_amp, rst_amp, 1)
+    `WANT_BOTH("pd_ana", high_pd_ana, pd_ana, 1)
+    `WANT_BOTH("ready", high_ready, ready, 0)
+    `CHECK(high_dp1 === 7'h00 && high_dn1 === 7'h7f && dp1 === 7'h00 && dn1 === 7'h7f,
           $sformatf("CDAC1 bottom plates not on VSS in power-down (dp1 %b dn1 %b)", dp1, dn1));
   endtask
 
   task automatic stage1_tracking();
-    `WANT_BOTH("smp1", hi_smp1, smp1, 1)
-    `WANT_BOTH("tsw1", hi_tsw1, tsw1, 1)
-    `WANT_BOTH("hsw1", hi_hsw1, hsw1, 1)
-    `WANT_BOTH("rst_amp", hi_rst_amp, rst_amp, 1)
-    `WANT_BOTH("pd_ana", hi_pd_ana, pd_ana, 0)
-    `WANT_BOTH("ready", hi_ready, ready, 0)
-    `CHECK(hi_dp1 === 7'h00 && hi_dn1 === 7'h00 && dp1 === 7'h00 && dn1 === 7'h00,
+    `WANT_BOTH("smp1", high_smp1, smp1, 1)
+    `WANT_BOTH("tsw1", high_tsw1, tsw1, 1)
+    `WANT_BOTH("hsw1", high_hsw1, hsw1, 1)
+    `WANT_BOTH("rst_amp", high_rst_amp, rst_amp, 1)
+    `WANT_BOTH("pd_ana", high_pd_ana, pd_ana, 0)
+    `WANT_BOTH("ready", high_ready, ready, 0)
+    `CHECK(high_dp1 === 7'h00 && high_dn1 === 7'h00 && dp1 === 7'h00 && dn1 === 7'h00,
           $sformatf("CDAC1 bottom plates off VIN during wake-up (dp1 %b dn1 %b)", dp1, dn1));
   endtask
 
   task automatic stage2_parked();
-    `WANT_BOTH("smp2", hi_smp2, smp2, 0)
-    `WANT_BOTH("tsw2", hi_tsw2, tsw2, 1)
-    `WANT_BOTH("fix2", hi_fix2, fix2, 1)
-    `CHECK(hi_dp2 === 6'h00 && hi_dn2 === 6'h3f && dp2 === 6'h00 && dn2 === 6'h3f,
+    `WANT_BOTH("smp2", high_smp2, smp2, 0)
+    `WANT_BOTH("tsw2", high_tsw2, tsw2, 1)
+    `WANT_BOTH("fix2", high_fix2, fix2, 1)
+    `CHECK(high_dp2 === 6'h00 && high_dn2 === 6'h3f && dp2 === 6'h00 && dn2 === 6'h3f,
           $sformatf("CDAC2 bottom plates not on VSS while idle (dp2 %b dn2 %b)", dp2, dn2));
   endtask
 
   // Stage 2 of frame k, continuing into the next frame's k = 0..6 or the flush.
   task automatic stage2_frame(input int k);
     if (k >= 1 && k <= 6 || k >= 32 && k <= 38) begin
-      `WANT_BOTH("smp2", hi_smp2, smp2, 0)
-      `WANT_BOTH("tsw2", hi_tsw2, tsw2, 0)
-      `WANT_BOTH("fix2", hi_fix2, fix2, 1)
+      `WANT_BOTH("smp2", high_smp2, smp2, 0)
+      `WANT_BOTH("tsw2", high_tsw2, tsw2, 0)
+      `WANT_BOTH("fix2", high_fix2, fix2, 1)
     end else if (k >= 8 && k <= 25) begin
-      `WANT_BOTH("smp2", hi_smp2, smp2, 1)
-      `WANT("tsw2", hi_tsw2, tsw2, 1, k <= 24)
-      `WANT_BOTH("fix2", hi_fix2, fix2, 0)
+      `WANT_BOTH("smp2", high_smp2, smp2, 1)
+      `WANT("tsw2", high_tsw2, tsw2, 1, k <= 24)
+      `WANT_BOTH("fix2", high_fix2, fix2, 0)
     end else if (k >= 26 && k <= 31) begin
-      `WANT_BOTH("smp2", hi_smp2, smp2, 0)
-      `WANT_BOTH("tsw2", hi_tsw2, tsw2, 0)
-      `WANT("fix2", hi_fix2, fix2, k >= 27, 1)
+      `WANT_BOTH("smp2", high_smp2, smp2, 0)
+      `WANT_BOTH("tsw2", high_tsw2, tsw2, 0)
+      `WANT("fix2", high_fix2, fix2, k >= 27, 1)
     end
   endtask
 
   task automatic stage1_frame(input int k);
-    `WANT_BOTH("smp1", hi_smp1, smp1, k <= 7)
-    `WANT("tsw1", hi_tsw1, tsw1, k <= 7 || k >= 18, k <= 6 || k >= 18)
-    `WANT("hsw1", hi_hsw1, hsw1, k <= 7, k <= 6)
-    `WANT("rst_amp", hi_rst_amp, rst_amp, !(k >= 18 && k <= 25), !(k >= 17 && k <= 25))
-    `WANT_BOTH("pd_ana", hi_pd_ana, pd_ana, 0)
+    `WANT_BOTH("smp1", high_smp1, smp1, k <= 7)
+    `WANT("tsw1", high_tsw1, tsw1, k <= 7 || k >= 18, k <= 6 || k >= 18)
+    `WANT("hsw1", high_hsw1, hsw1, k <= 7, k <= 6)
+    `WANT("rst_amp", high_rst_amp, rst_amp, !(k >= 18 && k <= 25), !(k >= 17 && k <= 25))
+    `WANT_BOTH("pd_ana", high_pd_ana, pd_ana, 0)
     if (k <= 7)
-      `CHECK(hi_dp1 === 7'h00 && hi_dn1 === 7'h00 && dp1 === 7'h00 && dn1 === 7'h00,
+      `CHECK(high_dp1 === 7'h00 && high_dn1 === 7'h00 && dp1 === 7'h00 && dn1 === 7'h00,
             $sformatf("CDAC1 bottom plates off VIN while tracking (dp1 %b dn1 %b)", dp1, dn1));
     else if (k >= 9 && k <= 30)
-      `CHECK((hi_dp1 ^ hi_dn1) === 7'h7f && (dp1 ^ dn1) === 7'h7f && dp1[5] === 1'b1 &&
-            hi_dp1[6] === (k >= 18 && k <= 25) && dp1[6] === (k >= 18 && k <= 25),
+      `CHECK((high_dp1 ^ high_dn1) === 7'h7f && (dp1 ^ dn1) === 7'h7f && dp1[5] === 1'b1 &&
+            high_dp1[6] === (k >= 18 && k <= 25) && dp1[6] === (k >= 18 && k <= 25),
             $sformatf("CDAC1 groups at k = %0d: dp1 %b dn1 %b", k, dp1, dn1));
   endtask
 
   task automatic start_frame();
-    fs_prev       = fs_cur;
-    fs_cur        = cycle;
+    previous_start       = frame_start;
+    frame_start        = cycle;
     frame_c1      = 0;
     frame_c2      = 0;
     frame_counted = 1'b1;
@@ -481,21 +479,21 @@ module colsar_seq_tb;
 
   task automatic end_of_frame();
     if (frame_counted) begin
-      `CHECK(frame_c1 == 5, $sformatf("%0d c1clk pulses in the frame of cycle %0d", frame_c1, fs_cur));
-      `CHECK(frame_c2 == 6, $sformatf("%0d c2clk pulses in the frame of cycle %0d", frame_c2, fs_cur));
+      `CHECK(frame_c1 == 5, $sformatf("%0d c1clk pulses in the frame of cycle %0d", frame_c1, frame_start));
+      `CHECK(frame_c2 == 6, $sformatf("%0d c2clk pulses in the frame of cycle %0d", frame_c2, frame_start));
     end
     frame_counted = 1'b0;
   endtask
 
   task automatic end_of_cycle();
     bit started;
-    started = hi_ready === 1'b1 && hi_smp1 === 1'b1 && !(prev_hi_ready === 1'b1 && prev_hi_smp1 === 1'b1);
+    started = high_ready === 1'b1 && high_smp1 === 1'b1 && !(previous_ready === 1'b1 && previous_smp1 === 1'b1);
 
     check_static();
     scoreboard();
 
     if (mode == RESET) begin
-      if (hi_rst_n === 1'b0 && rst_n === 1'b0) begin
+      if (high_rst_n === 1'b0 && rst_n === 1'b0) begin
         stage1_powered_down();
         stage2_parked();
         `CHECK(dvalid === 1'b0, "dvalid high in reset");
@@ -507,7 +505,7 @@ module colsar_seq_tb;
         `CHECK(cycle >= release_edge + 32 && cycle <= release_edge + 34,
               $sformatf("first frame %0d clocks after the reset release edge", cycle - release_edge));
         if (cycle - release_edge < 100) begin
-          real clocks = (t_cycle - t_rst_rise) / (2.0 * half_period);
+          real clocks = (cycle_time - reset_release_time) / (2.0 * half_period);
           if (clocks < reset_min) reset_min = clocks;
           if (clocks > reset_max) reset_max = clocks;
         end
@@ -524,9 +522,9 @@ module colsar_seq_tb;
     end
 
     if (mode == WAKE) begin
-      phase = cycle - fs_cur;
+      phase = cycle - frame_start;
       if (started) begin
-        real clocks = (t_cycle - t_pd_fall) / (2.0 * half_period);
+        real clocks = (cycle_time - pd_fall_time) / (2.0 * half_period);
         `CHECK(cycle == wake_start, $sformatf("first frame at cycle %0d, want %0d", cycle, wake_start));
         `CHECK(clocks > 32.0 && clocks <= 33.0, $sformatf("first frame %.3f clocks after the pd edge", clocks));
         if (clocks < wake_min) wake_min = clocks;
@@ -545,7 +543,7 @@ module colsar_seq_tb;
     end
 
     if (mode == RUN) begin
-      phase = cycle - fs_cur;
+      phase = cycle - frame_start;
       if (started && phase != 0) begin
         `CHECK(phase == 32, $sformatf("frame started %0d clocks after the last", phase));
         if (phase < 32) end_of_frame();
@@ -567,14 +565,14 @@ module colsar_seq_tb;
       end else begin
         stage1_frame(phase);
         stage2_frame(phase);
-        `WANT("ready", hi_ready, ready, 1, 1)
+        `WANT("ready", high_ready, ready, 1, 1)
         if (phase == 8) record_sample();
         if (phase == 31) end_of_frame();
       end
     end
 
     if (mode == DOWN) begin
-      phase = cycle - fs_cur;
+      phase = cycle - frame_start;
       `CHECK(!started, "frame started while powered down");
       stage1_powered_down();
       if (phase <= 38) stage2_frame(phase);
@@ -597,21 +595,21 @@ module colsar_seq_tb;
       end
     end
 
-    prev_hi_ready = hi_ready;
-    prev_hi_smp1  = hi_smp1;
-    prev_dvalid   = dvalid;
+    previous_ready = high_ready;
+    previous_smp1  = high_smp1;
+    previous_dvalid   = dvalid;
   endtask
 
   // ---------------------------------------------------------------- clock-by-clock monitor
 
   always @(posedge clk) begin
     cycle     = cycle + 1;
-    t_cycle   = $realtime;
+    cycle_time   = $realtime;
     pd_synced = pd_first;
     pd_first  = pd;
     if (cycle > CYCLE_LIMIT) $fatal(1, "bench ran past %0d clocks", CYCLE_LIMIT);
     #(half_period / 2.0);
-    take_high_snapshot();
+    take_snapshot();
     #(half_period);
     if (checking) end_of_cycle();
     -> cycle_done;
@@ -621,8 +619,8 @@ module colsar_seq_tb;
   always @(negedge rst_n) begin
     mode = RESET;
     discard_all();
-    fs_cur  = -1000;
-    fs_prev = -1000;
+    frame_start  = -1000;
+    previous_start = -1000;
     frame_counted = 1'b0;
     #0.001;
     if (checking)
@@ -632,15 +630,15 @@ module colsar_seq_tb;
   always @(posedge rst_n) begin
     mode         = RESET_WAKE;
     release_edge = cycle + 1;
-    t_rst_rise   = $realtime;
+    reset_release_time   = $realtime;
   end
 
-  always @(negedge pd) t_pd_fall = $realtime;
+  always @(negedge pd) pd_fall_time = $realtime;
 
   // ---------------------------------------------------------------- inputs
 
   always @(cycle_done)
-    if (mode == RUN && cycle - fs_cur == 20) begin
+    if (mode == RUN && cycle - frame_start == 20) begin
       if (input_x.size() > 0) begin
         vin       = input_x.pop_front();
         c1_offset = input_offset.pop_front();
@@ -648,7 +646,7 @@ module colsar_seq_tb;
         vin       = real'($urandom(seed) % (1024 * 64)) / 64.0;
         c1_offset = 0.0;
       end
-      vin_case = current;
+      input_case = current;
     end
 
   task automatic push_input(input real x, input real offset);
@@ -667,7 +665,7 @@ module colsar_seq_tb;
     int previous_k = (k + 31) % 32;
     for (int waited = 0; waited < 200; waited++) begin
       @(cycle_done);
-      if (mode == RUN && cycle - fs_cur == previous_k && !(previous_k >= 25 && entering)) begin
+      if (mode == RUN && cycle - frame_start == previous_k && !(previous_k >= 25 && entering)) begin
         #(half_period / 2.0 + fraction * 2.0 * half_period);
         return;
       end
@@ -716,11 +714,10 @@ module colsar_seq_tb;
   endtask
 
   task automatic end_case(input string note);
-    int s = slot_of(current);
-    case_notes[s]  = note;
-    case_checks[s] = checks - checks_at_start;
+    int index = case_slot(current);
+    case_checks[index] = checks - checks_at_start;
     $display("case %-22s %2d MHz  conversions %4d  checks %7d  failures %0d  %s",
-             case_names[current], mhz, case_conversions[s], case_checks[s], case_failures[s], note);
+             case_names[current], mhz, case_conversions[index], case_checks[index], case_failures[index], note);
   endtask
 
   // ---------------------------------------------------------------- cases
@@ -806,7 +803,7 @@ module colsar_seq_tb;
       for (int k = 0; k < 32; k++) begin
         int frame;
         at_phase(20, 0.5);
-        frame = fs_cur;
+        frame = frame_start;
         pd = 1'b1;
         at_cycle(frame + 26 + (k + 6) % 32, fractions[j]);
         pd = 1'b0;
