@@ -789,7 +789,9 @@ module colsar_seq_tb;
         pd = 1'b0;
         settle(2);
       end
-    `CHECK(pd_entries - entries_before >= 4, $sformatf("%0d power-down entries", pd_entries - entries_before));
+    // Only pulses seen at the clock edge that starts k = 24 reach k = 25 through the
+    // synchroniser: one from each of the shorter pulses and three from the longest.
+    `CHECK(pd_entries - entries_before == 5, $sformatf("%0d power-down entries, want 5", pd_entries - entries_before));
     end_case($sformatf("pulses of 0.3, 1 and 3 clocks at every k, %0d power-down entries", pd_entries - entries_before));
   endtask
 
