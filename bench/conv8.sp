@@ -26,5 +26,16 @@ vc1_j  c1  c1_seq  0
 .meas tran i_vddd   avg i(vddd_s) from={t0} to={t0 + 8*tfr}
 .meas tran vddd_uw  param='-1e6*v_supply*i_vddd'
 
+* ---------------------------------------------------------------- comparator strobes
+
+* At the gated strobes' kit buffers, the 40th stage-1 and the 48th stage-2
+* pulse after frame 0 starts must be the last one of frame 7 (k = 17.5 and
+* k = 31.5). A lost or added pulse moves either by two clocks or more.
+.meas tran c1_last when v(xadc.c1clk_g)={vdd/2} rise=40 td={t0}
+.meas tran c2_last when v(xadc.c2clk_g)={vdd/2} rise=48 td={t0}
+.meas tran strobe1_slip_ns param='1e9*(c1_last - t0 - 241.5*tclk)'
+.meas tran strobe2_slip_ns param='1e9*(c2_last - t0 - 255.5*tclk)'
+
+.save v(xadc.c1clk_g) v(xadc.c2clk_g)
 .save i(vdda_s) i(vref_s) i(vcm_s) i(vib_m) i(vddd_s) v(vdda_src)
 .end

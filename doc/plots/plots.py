@@ -107,7 +107,7 @@ def model(folder):
     seed = header.split("worst seed ")[1].split(",")[0]
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=110)
     frequency = np.arange(bins.size) / (2 * (bins.size - 1)) * 500
-    axis.plot(frequency, bins, linewidth=0.6)
+    axis.plot(frequency[1:], bins[1:], linewidth=0.6)
     axis.set_xlabel("frequency (kHz at 500 kS/s)")
     axis.set_ylabel("dB relative to the signal")
     axis.set_ylim(-140, 5)
