@@ -429,6 +429,20 @@ rule, and all 9 once the bit was cleared only by its own strobe and by reset.
 The wake bench now ends every frame in power-down and counts codes that come
 without dvalid (row pd_entry_last_code, 0 at every corner).
 
+6.2 Comparator strobes through a clock gate
+------------------------------------------
+
+The comparator strobes were the AND of a flip-flop and the inverted clock.
+A synthesised AND of that kind can glitch once the flow resizes or
+restructures it, and the flow cannot time its output as a clock. Each strobe
+now comes from a latch-based clock gate (colsar_icg in rtl/colsar_seq.sv),
+which the flow maps to the kit's sky130_fd_sc_hd__dlclkp_1 and simulation
+models as the same latch and AND. The function is unchanged: conv8 at tt
+gave the same eight codes and 0.51 LSB before and after. conv8 now counts
+the pulses at the strobes' kit buffers (strobe_sequence_stage1 and
+strobe_sequence_stage2), and the sequencer bench checks five and six pulses
+a frame with no glitch.
+
 7. Known effects
 ================
 
@@ -572,3 +586,85 @@ real CDAC1 costs about 60 min of CPU for its 40 samples. Against
 comp1_offset the comparator-1 fault would rerun all 40 of them, so it is
 entered against comparator1_systematic_offset, the nominal c1off runs at
 the three corners, which took 88 s.
+
+10. Model
+=========
+
+10.1 Parameters
+---------------
+
+The model bench (``python3 -m colsar.modelbench``, run by ``signoff sim
+signoff/colsar.toml model --corner X``) simulates, at its own corner and on
+the same netlists as every other bench (the amplifier core extracted), the
+runs that give the model its parameters, and then the transistor converter
+on the eight conv8 inputs. Benches share no results, so each run is made
+again inside this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Parameters
+     - Time, one thread
+   * - c1caps (AC, 1 MHz)
+     - share of each CDAC1 group in the top-plate capacitance, and that
+       capacitance
+     - 1 s
+   * - s2off (13-trial search)
+     - stage-2 trip point behind the real CDAC2 and its switch drivers, as
+       an offset at the amplifier output
+     - 56 to 64 s
+   * - rastep
+     - residue gain (C_top/C_f with the loop gain and 500 ns of settling)
+       and the output at zero residue, from the two steps of the drawn core
+     - 37 to 47 s
+   * - c1off (nominal)
+     - comparator 1 systematic offset, mean of trial codes 11100 and 00001
+     - 86 to 100 s
+   * - c1noise, ranoise
+     - comparator 1 noise and the amplifier's output noise, estimates from
+       .noise
+     - 4 s
+   * - conv8
+     - transistor codes for model_agreement
+     - 132 to 154 s
+
+The random parts come from the kit: MIM units from its area coefficient
+(sw_mm_cmim, 0.47 % um) and the unit sizes in the netlist, the comparator
+and OTA pair offsets from the kit's Vth coefficient of the input device and
+the pair area in the netlist. The pair coefficient alone gives comparator 1
+a sigma of 1.12 mV, below the 1.5 mV that the 40-sample c1off run implies,
+because the latch and the switch imbalance are left out. Comparator 2 noise
+is comparator 1's .noise estimate scaled by the square root of the pair-area
+ratio, since both share their core. The model leaves out slewing (the
+settling error enters as part of the residue gain), reference bounce during
+the SAR and any code dependence of the switch injection. A corner takes
+about 6.5 minutes of one thread, 10 s of which is the model over 20 seeds.
+
+10.2 Group weights with the reference-pin coupling
+--------------------------------------------------
+
+The first c1caps read each group's weight as the top-plate response to an
+AC source on vref with only that group on vref. The weights came out
+non-binary: each group carried about 0.5 fF more than its units
+(16 units read 15.84 LSB units). The vref pin reaches the top plates
+through the PMOS wells and switch junctions by itself, 3e-4 of its swing,
+and that share was added to every group. In the converter vref is static,
+so this coupling never moves the top plates. With it, the model at tt
+(commit f6fa107) gave an interstage gain of 8.094 instead of 7.993, DNL up
+to 0.63 LSB and an SNDR of 58.3 to 59.3 dB. Fix: a first run with every
+group on vss measures the coupling, and its complex response is taken off
+each group's. The weights are then binary within 0.01 %, and the half-units
+read 0.495 units. The same tt run then gave 60.5 to 60.7 dB and DNL of
+0.12 to 0.23 LSB.
+
+10.3 Agreement with the transistors
+-----------------------------------
+
+Without mismatch or noise, the model gives the transistor code on most
+conv8 inputs and is one code away on the others (commit 5a0ba94, runs
+``signoff sim signoff/colsar.toml model --corner tt,ss_cold,ff_hot``).
+At tt the one difference is at 0.0305 V (31.23 LSB), where the model's
+transition to code 31 lies at 31.237 LSB, 0.007 LSB above the input. The
+row allows one code, and an input this close to a transition can always
+differ by one.
