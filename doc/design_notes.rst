@@ -646,8 +646,8 @@ about 6.5 minutes of one thread, 10 s of which is the model over 20 seeds.
 
 The first c1caps read each group's weight as the top-plate response to an
 AC source on vref with only that group on vref. The weights came out
-non-binary: each group carried about 0.5 fF more than its units
-(16 units read 15.84 LSB units). The vref pin reaches the top plates
+non-binary: each group carried about 0.5 fF more than its units (the
+16-unit group read 15.84 times the 1-unit group). The vref pin reaches the top plates
 through the PMOS wells and switch junctions by itself, 3e-4 of its swing,
 and that share was added to every group. In the converter vref is static,
 so this coupling never moves the top plates. With it, the model at tt
@@ -655,8 +655,9 @@ so this coupling never moves the top plates. With it, the model at tt
 to 0.63 LSB and an SNDR of 58.3 to 59.3 dB. Fix: a first run with every
 group on vss measures the coupling, and its complex response is taken off
 each group's. The weights are then binary within 0.01 %, and the half-units
-read 0.495 units. The same tt run then gave 60.5 to 60.7 dB and DNL of
-0.12 to 0.23 LSB.
+read 0.495 units. With the fix (commit 5a0ba94) the model gave 60.55 to
+61.00 dB and DNL of 0.13 to 0.35 LSB at ss_cold, and 60.26 to 60.65 dB and
+0.08 to 0.30 LSB at ff_hot, over the 20 seeds.
 
 10.3 Agreement with the transistors
 -----------------------------------
