@@ -24,6 +24,22 @@ decides its 5 bits in 10 and amplifies for 8, while stage 2 converts the
 previous residue, so the code of a sample appears 31 clocks after its
 sampling ends.
 
+The block diagram below shows the signal path. The sequencer (colsar_seq)
+drives every switch through a kit inverter or buffer and strobes both
+comparators through latch-based clock gates.
+
+::
+
+   vin --> CDAC1 (32 x 53 fF) --- top ---> comparator 1 <--- ref --- C_h (32 units)
+           groups 16 8 4 2 1,       |                                  |
+           half-units A and B       +-- top switch --> sum <-- C_h switch
+                                                        |   C_f = 4 units,
+                                                        |   reset switch
+                                          residue amplifier (folded cascode,
+                                          power-down bias cell)
+                                                        |  vcm +/- 250 mV
+   dout, dvalid <-- colsar_seq <-- c1, c2   CDAC2 (128 x 3.6 fF) --> comparator 2 <-- vcm
+
 2. Pins
 =======
 
@@ -73,7 +89,12 @@ amplifier bias is switched off, the ibias pin is opened and the CDAC1 bottom
 plates go to vss, while stage 2 finishes the residue in hand and delivers its
 code with dvalid at k = 7. After pd falls, the first frame starts 32 to 33
 clocks later, with the amplifier settled in reset. rst_n low forces
-power-down and clears every register, and its release runs the same wake-up.
+power-down and clears every register, and its release runs the same wake-up
+behind the two-flop reset synchroniser, so the first frame starts 34 to 35
+clocks after rst_n rises. No stale code follows a wake. While converting,
+the synchronised pd is looked at once a frame (the rising edge that ends
+k = 25), so a pulse that does not reach that edge through the synchroniser
+is ignored.
 
 5. Performance
 ==============
