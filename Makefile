@@ -13,7 +13,7 @@ RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
 LAYOUT  := build/layout/resamp.gds
 
-.PHONY: all cosim layout layout-plot test conv8 signoff ron mismatch crossings comp-check plots clean
+.PHONY: all cosim layout layout-plot flow test conv8 signoff ron mismatch crossings comp-check plots clean
 
 all: cosim layout
 
@@ -41,6 +41,12 @@ $(LAYOUT): layout/resamp.py
 # doc/plots/resamp_layout.png is committed; remake it after a layout change.
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) doc/plots/resamp_layout.py
+
+# ---------------------------------------------------------------- sequencer through ORFS
+
+# The whole flow runs afresh into build/flow and prints the sign-off figures.
+flow:
+	$(PYTHON) flow/run.py
 
 # ---------------------------------------------------------------- tests and benches
 
