@@ -39,14 +39,10 @@ export HOLD_SLACK_MARGIN  = 0.2
 
 # A column strip, 40 um wide
 export DIE_AREA  = 0 0 44.16 239.36
-export CORE_AREA = 2.07 2.72 42.09 236.64
+export CORE_AREA = 2.30 2.72 41.86 236.64
 
-# ---------------------------------------------------------------- clock tree and hooks
+# ---------------------------------------------------------------- clock tree
 
 # The stock tree puts a non-default rule on the clock nets, and repair_timing
 # after global routing then stops on it (ODB-0445). The tree is built without.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
-
-export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/hold_gates.tcl
-export PRE_CTS_TCL       = $(FLOW_DIR)/release_gates.tcl
-export POST_CTS_TCL      = $(FLOW_DIR)/hold_gates.tcl

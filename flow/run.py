@@ -61,14 +61,29 @@ if status != 0:
 
 # ---------------------------------------------------------------- strobe gates
 
-netlist = WORK / "results" / STAGE / "6_final.v"
-if not netlist.is_file():
-    fail(f"no final netlist {netlist}")
-text = netlist.read_text()
-for number in (1, 2):
-    pattern = rf"sky130_fd_sc_hd__dlclkp_\d+\s+\\gate{number}\.cell\s*\([^;]*\.GCLK\(c{number}clk\)"
-    if not re.search(pattern, text):
-        fail(f"no kit gating cell gate{number}.cell drives c{number}clk in {netlist.name}")
+# Each strobe must come from its kit gating cell, through buffers at most. The
+# resizer may size the cells but must never turn them into logic.
+def strobe_gates(name):
+    netlist = WORK / "results" / STAGE / name
+    if not netlist.is_file():
+        fail(f"no netlist {netlist}")
+    cells = {}
+    for kind, instance, pins in re.findall(
+            r"(sky130_fd_sc_hd__\w+)\s+(\\\S+|\w+)\s*\(([^;]*)\);", netlist.read_text()):
+        cells[instance.lstrip("\\")] = (kind, dict(re.findall(r"\.(\w+)\(\\?([^\s)]+)\s*\)", pins)))
+    buffers = {pins["A"]: pins["X"] for kind, pins in cells.values()
+               if re.search(r"__(clk)?buf_\d+$", kind) and "A" in pins and "X" in pins}
+    for number in (1, 2):
+        kind, pins = cells.get(f"gate{number}.cell", ("", {}))
+        net = pins.get("GCLK")
+        while net in buffers:
+            net = buffers[net]
+        if not kind.startswith("sky130_fd_sc_hd__dlclkp_") or net != f"c{number}clk":
+            fail(f"no kit gating cell gate{number}.cell drives c{number}clk in {name}")
+
+
+strobe_gates("1_2_yosys.v")
+strobe_gates("6_final.v")
 
 # ---------------------------------------------------------------- figures
 
