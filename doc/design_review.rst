@@ -11,7 +11,8 @@ corner, the sequencer's mode changes, the budgets and the CPU time of the
 longest runs. A second reading of the plan and the specification added two
 more cases (S1 and S2). The first working converter was then read as netlists
 and waveforms and rerun on cases that its benches never used, which gave
-L1 to L6. Each finding that held is listed below with the fix
+L1 to L6. Taking the sequencer through the flow and its own bench gave G1
+and G2. Each finding that held is listed below with the fix
 that the design carries and the bench or run that covers it. A bench named
 here runs in CI through ``signoff run`` unless it is marked as a make target.
 
@@ -188,10 +189,38 @@ The table gives each failing case, its severity, the fix and its coverage.
        clock. In a synthesised sequencer that gate can glitch, and the flow
        cannot time it as a clock.
      - minor
-     - Not fixed yet. The strobes will go through a clock-gating cell or be
-       constrained as generated clocks when the sequencer is taken through
-       the flow.
-     - nothing yet (the flow is listed in signoff/pending)
+     - Each strobe comes from a latch-based clock gate, which the flow maps
+       to sky130_fd_sc_hd__dlclkp and times as a gated clock.
+     - flow_setup_slack, flow_hold_slack, flow_violations (flow, which also
+       checks that both gating cells drive c1clk and c2clk in the routed
+       netlist); strobe_sequence_stage1 and strobe_sequence_stage2 (conv8,
+       pulse count at the strobe buffers); logic_bench (five and six pulses
+       a frame, no glitch)
+   * - G1
+     - In the routed sequencer the reference-switch enable of CDAC1 was a
+       decode of k, and park2 the complement of run OR flush. The decode can
+       glitch where several bits of k change together (7 to 8, with the
+       input gates just opening), and run and flush change together at
+       power-down entry, where a glitch on park2 closes the CDAC2 top
+       switch on the last sampled residue. The zero-delay co-simulation
+       cannot show either.
+     - moderate
+     - Both are registers now (dac1_span and park2), with the same timing
+       at every half clock. The other switch controls are single registers,
+       or ORs of two registers whose high phases overlap, except smp1, tsw1
+       and hsw1 at a wake, where the waking term falls as track1 rises at
+       the start of tracking. A glitch there only interrupts tracking for
+       the width of the glitch, early in an 8-clock tracking phase.
+     - logic_bench (every control at every half clock, unchanged); the
+       transistor benches do not see gate delays
+   * - G2
+     - A release of rst_n starts the first frame 34 to 35 clocks later,
+       two more than a pd release, because of the reset synchroniser. The
+       plan gave the same wake-up for both.
+     - minor
+     - None needed: the wake time is counted from the synchronised release.
+       The datasheet states both figures.
+     - logic_bench (reset_mid_conversion case)
 
 3. Not shown either way
 =======================

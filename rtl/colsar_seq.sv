@@ -166,7 +166,15 @@ module colsar_seq (
       amp    <= run && k >= 5'd17 && k <= 5'd24;
     end
 
-  assign dac1_on = (run && k >= 5'd9 && k <= 5'd30) || fall8;
+  // The reference switches are enabled by a register, not by a decode of k,
+  // which in gates can glitch where several bits of k change at once (7 to 8).
+  logic dac1_span;
+
+  always_ff @(posedge clk or negedge rsn)
+    if (!rsn) dac1_span <= 1'b0;
+    else      dac1_span <= run && !enter_pd && k >= 5'd8 && k <= 5'd29;
+
+  assign dac1_on = dac1_span || fall8;
 
   // In power-down the top plates and C_h stay on the summing node, so parking
   // the bottom plates at VSS cannot pull the top plates below ground.
@@ -224,10 +232,16 @@ module colsar_seq (
       dac2_span <= counting && (k >= 5'd26 || k <= 5'd5);
     end
 
+  // park2 is the registered complement of counting. As the OR of run and flush,
+  // which change together at power-down entry, it could glitch in gates and
+  // close the CDAC2 top switch on a sampled residue.
   logic dac2_on, park2;
 
+  always_ff @(posedge clk or negedge rsn)
+    if (!rsn) park2 <= 1'b1;
+    else      park2 <= !(wake_done || run || (flush && k != 5'd7));
+
   assign dac2_on = dac2_span || fall26;
-  assign park2   = !counting;
 
   assign smp2 = track2;
   assign tsw2 = (top2 && !fall25) || park2;
