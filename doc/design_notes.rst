@@ -443,6 +443,42 @@ the pulses at the strobes' kit buffers (strobe_sequence_stage1 and
 strobe_sequence_stage2), and the sequencer bench checks five and six pulses
 a frame with no glitch.
 
+6.3 Glitching decodes in the switch controls
+--------------------------------------------
+
+The first routed sequencer was read for outputs that are not a single
+register. The CDAC1 reference-switch enable (dac1_on) was a decode of k,
+which can glitch at the 7 to 8 edge, where the input gates are just
+opening, and park2 was the complement of run OR flush, which change
+together at power-down entry and could close the CDAC2 top switch on the
+last sampled residue. The zero-delay co-simulation shows neither, and the
+flow does not check for glitches. Fix: both are registers (dac1_span, and
+park2 from the next state of run and flush). The sequencer bench, which
+checks every control at every half clock, gave 0 failures before and after.
+
+6.4 Flow
+--------
+
+``make flow`` (flow/run.py) takes colsar_seq through the stock ORFS flow on
+sky130hd at 32 MHz, with CORNERS = slow fast on the kit's ss at -40 C and
+1.60 V and ff at -40 C and 1.95 V, the libraries nearest to the supply and
+temperature range that are slowest for setup and fastest for hold in this
+block, and a derate of 0.95 early and 1.05 late in the SDC. The comparator
+decisions arrive at most 13.4 ns after the falling edge (a 2 ns strobe
+budget and comparator 1's 11.4 ns at ss_cold_rc_low), the switch controls
+must settle within a third of a half period (5.2 ns) of their edge, and
+the strobes within 2 ns. A first budget of 4 ns for the controls failed
+by 0.35 ns. With dont_touch on the gating cells the clock tree step
+stopped (ODB-0370) and their supply pins were left open (ODB-0383), so the
+cells are kept by a check of both netlists instead. The stock clock tree's
+non-default rule stopped repair after global routing (ODB-0445), so the
+tree is built without it. On commit 7768433 the flow took 99 s on two
+threads for 416 cells besides taps in a 44.16 x 239.36 um column strip,
+with a setup slack of 0.619 ns, a hold slack of 0.202 ns and no routing,
+antenna, slew or capacitance violation. The flow's DRC is the router's
+own. The KLayout and Magic decks and LVS are not run on the routed
+sequencer.
+
 7. Known effects
 ================
 
