@@ -477,7 +477,10 @@ threads for 416 cells besides taps in a 44.16 x 239.36 um column strip,
 with a setup slack of 0.619 ns, a hold slack of 0.202 ns and no routing,
 antenna, slew or capacitance violation. The flow's DRC is the router's
 own. The KLayout and Magic decks and LVS are not run on the routed
-sequencer.
+sequencer. The transistor benches switch the sequencer's outputs 0.2 ns
+after each clock edge (the d_cosim delay), while the routed block takes up
+to about 5 ns at the slow corner. The flow's output budgets bound those
+delays, but no transistor bench simulates them.
 
 7. Known effects
 ================
