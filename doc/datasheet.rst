@@ -183,7 +183,46 @@ vcm, and the code is 717.
 
 .. image:: plots/frame_tt.png
 
-6. Application notes
+6. Sequencer
+============
+
+colsar_seq (rtl/colsar_seq.sv) holds the frame counter, both SAR registers,
+the correction adder, the pd and reset synchronisers and the wake counter.
+Every switch control comes from a register or from two registers whose
+high phases overlap, and each comparator strobe is the low phase of clk
+through a latch-based clock gate (sky130_fd_sc_hd__dlclkp in the flow).
+
+The self-checking bench (tb/colsar_seq_tb.sv, Icarus) runs the sequencer
+around a behavioural converter whose DACs are computed from the switch
+controls, at 16 MHz and again at 32 MHz. The table lists its cases.
+
+==========================  ====================================================
+Case                        Checked
+==========================  ====================================================
+full_scale                  inputs across the range, and 0 and 1023, give
+                            floor(x)
+stage1_levels               inputs at and next to the 31 stage-1 levels
+redundancy                  comparator 1 offset up to 13 LSB, code still floor(x)
+pd_short_pulses             pulses of under one clock to a few clocks: power-down
+                            entered exactly where the synchroniser predicts
+pd_release_phase            release in each of the 32 clocks of a frame: first
+                            sample 32 to 33 clocks later, first code right
+reset_mid_conversion        rst_n in mid-frame: dvalid and ready low, no stale
+                            code, first frame 32 to 34 clocks after the release
+logic_bench_last_code       pd in the last frame of a line: its code still comes
+                            with dvalid
+every case                  five c1clk and six c2clk pulses a frame, each a low
+                            phase, no other pulse; dvalid one clock wide;
+                            every control at every half clock
+==========================  ====================================================
+
+A reset test (tb/colsar_reset_tb.sv) drives every input to a known level,
+asserts and releases rst_n and counts the output bits that are X or Z. The
+flow (flow/run.py) takes the sequencer through the stock OpenROAD flow on
+sky130hd at 32 MHz, at the kit's ss (-40 C, 1.60 V) and ff (-40 C, 1.95 V)
+libraries with a 5 % derate, into a strip 44.2 um wide and 239.4 um high.
+
+7. Application notes
 ====================
 
 Offsets are untrimmed. With an exact half-unit, 0 V converts to code 0 plus
@@ -197,7 +236,7 @@ redund) it spans -1.96 to +2.0 LSB.
 The bench models the CDS stage as 10 kOhm with 0.5 pF, and the sampling
 settles through it in the 8 tracking clocks.
 
-7. Layout of the amplifier core
+8. Layout of the amplifier core
 ===============================
 
 The residue amplifier core (OTA, bias cell, reset switch with its dummy, C_f
