@@ -111,9 +111,8 @@ def figures(log, names, source):
 
 # ---------------------------------------------------------------- netlist
 
-def mim_groups(netlist, cell):
-    """{(top, bottom): [(w, l), ...]} of the MIM units inside one subcircuit."""
-    groups = {}
+def subcircuit(netlist, cell):
+    """The lines inside one subcircuit of a netlist, split into words."""
     inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -121,15 +120,25 @@ def mim_groups(netlist, cell):
             continue
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == cell
-            continue
-        if words[0].lower() == ".ends":
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        match = MIM.match(line) if inside else None
+        elif inside:
+            yield line, words
+
+
+def sizes(line):
+    """{name: value} of the numeric instance parameters of a line."""
+    return {k.lower(): float(v) for k, v in re.findall(r"(\w+)\s*=\s*([\d.eE+-]+)", line)}
+
+
+def mim_groups(netlist, cell):
+    """{(top, bottom): [(w, l), ...]} of the MIM units inside one subcircuit."""
+    groups = {}
+    for line, _ in subcircuit(netlist, cell):
+        match = MIM.match(line)
         if match:
-            size = dict(re.findall(r"(\w+)\s*=\s*([\d.eE+-]+)", match.group(3)))
-            groups.setdefault((match.group(1), match.group(2)), []).append(
-                (float(size["w"]), float(size["l"])))
+            size = sizes(match.group(3))
+            groups.setdefault((match.group(1), match.group(2)), []).append((size["w"], size["l"]))
     if not groups:
         raise BlockError(f"{netlist}: no MIM units found in subcircuit {cell}")
     return groups
@@ -138,16 +147,9 @@ def mim_groups(netlist, cell):
 def input_pair(netlist, cell, gate):
     """(total W*L in um2, model) of the NMOS fingers on one gate net of a subcircuit."""
     area, model = 0.0, None
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if inside and len(words) > 5 and "nfet" in words[5] and words[2] == gate:
-            size = {k.lower(): float(v) for k, v in re.findall(r"(\w+)\s*=\s*([\d.eE+-]+)", line)}
+    for line, words in subcircuit(netlist, cell):
+        if len(words) > 5 and "nfet" in words[5] and words[2] == gate:
+            size = sizes(line)
             area += size["w"] * size["l"]
             model = words[5]
     if model is None:
