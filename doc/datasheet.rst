@@ -101,31 +101,46 @@ is ignored.
 
 The table gives each row of the specification and of the project's own
 configuration at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
-res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low), from the
-run ``signoff run signoff/colsar.toml`` on commit bbe3964. The residue
+res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every
+figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit
+dacd960 (``signoff run signoff/colsar.toml``, SIGNOFF PASS). The residue
 amplifier core is drawn, and every bench that holds it simulates its
 extraction (capacitance only). The other blocks are schematics with
-estimated wire loads. The noise figures are estimates from .noise.
+estimated wire loads. The noise figures are estimates from .noise. A dash
+marks a corner at which the row is not run.
 
-===================================  ==========  =================================  ==================================
-Row (bench)                          Limit       Worst figure (corner)              Source
-===================================  ==========  =================================  ==================================
-DC linearity (conv8)                 1.5 LSB     0.51 LSB (tt)                      schematic, extracted amplifier core
-Residue error, 250 mV (rastep)       1.9 mV      0.94 mV (ss_cold)                  extracted amplifier core
-Comparator 1 offset (c1off)          10 mV       4.60 mV, 40 samples (ss_cold)      schematic
-Wake-up conversion (wake)            1.5 LSB     0.67 LSB (ss_cold)                 schematic, extracted amplifier core
-Power-down current (pdcur)           5 uA        0.0071 uA (ff_hot, 85 C)           schematic, extracted amplifier core
-Analog power (conv8)                 0.8 mW      0.070 mW (tt)                      schematic, extracted amplifier core
-Decision levels (dec8)               1.5 LSB     0.30 LSB (tt)                      schematic, extracted amplifier core
-Loop phase margin (raloop)           60 deg      73.2 deg (ff_hot)                  extracted amplifier core
-Bias wake-up (biaswake)              2 us        0.27 us (ss_cold)                  extracted amplifier core
-Redundancy (redund)                  1.5 LSB     1.02 LSB (ss_cold)                 schematic, extracted amplifier core
-Comparator 1 design gate (c1off)     6 mV        4.60 mV, 40 samples (ss_cold)      schematic
-Comparator 1 noise (c1noise)         1.5 mV      0.69 mV, 3 sigma (ff_hot)          estimate from .noise
-Amplifier noise (ranoise)            0.10 mV     0.099 mV rms at the input (ff_hot)  estimate from .noise
-1 MS/s conversion (fast8)            1.5 LSB     0.72 LSB (tt)                      stretch
-Model SNDR, DNL, agreement           56 dB ...   not built                          model
-===================================  ==========  =================================  ==================================
+==================================  ==========  ===========  ===========  ===========  ===========================
+Row (bench)                         Limit       tt           ss_cold      ff_hot       Source
+==================================  ==========  ===========  ===========  ===========  ===========================
+DC linearity (conv8)                1.5 LSB     0.51 LSB     0.36 LSB     0.41 LSB     schematic, extracted core
+Decision levels (dec8)              1.5 LSB     0.30 LSB     --           --           schematic, extracted core
+Residue error, 250 mV (rastep)      1.9 mV      0.17 mV      0.95 mV      0.75 mV      extracted core
+Wake-up conversion (wake)           1.5 LSB     0.48 LSB     0.67 LSB     0.45 LSB     schematic, extracted core
+Codes lost at power-down (wake)     0           0            0            0            schematic, extracted core
+Redundancy, 13.5 codes (redund)     1.5 LSB     0.00 LSB     1.02 LSB     0.00 LSB     schematic, extracted core
+Analog power (conv8)                0.8 mW      0.070 mW     0.061 mW     0.079 mW     schematic, extracted core
+Power-down current, 85 C (pdcur)    5 uA        0.0027 uA    0.0021 uA    0.0071 uA    schematic, extracted core
+Loop phase margin (raloop)          60 deg      74.3 deg     75.6 deg     73.2 deg     extracted core
+Bias wake-up (biaswake)             2 us        0.25 us      0.27 us      0.25 us      extracted core
+vin disturbance (vingate)           0.5 mV      0.094 mV     0.102 mV     0.091 mV     schematic
+Comparator 1 offset, 40 seeds       10 mV       --           4.60 mV      --           schematic
+Comparator 1 design gate, 40 seeds  6 mV        --           4.60 mV      --           schematic
+Comparator 1 offset, no mismatch    1 mV        0.12 mV      0.38 mV      0.31 mV      schematic
+Comparator 1 noise, 3 sigma         1.5 mV      0.58 mV      0.49 mV      0.69 mV      estimate from .noise
+Amplifier noise, rms at the input   0.10 mV     0.085 mV     0.075 mV     0.099 mV     estimate from .noise
+Strobe count, slip (conv8)          5 ns        0.71 ns      0.92 ns      0.60 ns      schematic, extracted core
+SNDR, worst of 20 seeds (model)     56 dB       60.44 dB     60.55 dB     60.24 dB     model
+DNL, worst of 20 seeds (model)      0.7 LSB     0.25 LSB     0.35 LSB     0.32 LSB     model (stretch)
+Model against transistors (model)   1 LSB       1 LSB        1 LSB        1 LSB        model, schematic
+1 MS/s conversion (fast8)           1.5 LSB     0.72 LSB     --           --           schematic (stretch)
+==================================  ==========  ===========  ===========  ===========  ===========================
+
+The comparator 1 offset with mismatch is |mean| + 3 sigma at trial code
+11100 (4.55 mV at 00001), and without mismatch the larger of the two codes.
+The sequencer rows hold at one corner, in the same run: the bench and the
+reset test in Icarus give 0 failures and 0 unknown outputs, and the flow at
+32 MHz over its slow and fast libraries with a 5 % derate gives a setup
+slack of 0.619 ns, a hold slack of 0.202 ns and no violation.
 
 5.1 Power by pin
 ----------------
@@ -182,6 +197,46 @@ amplifier core. In frame 1 (718.2 LSB, 1.8 LSB below the stage-1 level at
 vcm, and the code is 717.
 
 .. image:: plots/frame_tt.png
+
+5.3 Model
+---------
+
+The model (colsar/model.py) converts sample by sample with the CDAC1 group
+weights, comparator offsets and noise, the residue gain and zero, the CDAC2
+levels and kT/C. Its bench takes every parameter from block runs at the
+same corner on the same netlists, draws unit and pair mismatch from the
+kit's coefficients over 20 fixed seeds, and also converts the conv8 inputs
+on transistors. The table gives its parameters in the same run.
+
+============================================  ==========  ==========  ==========
+Parameter (block run)                         tt          ss_cold     ff_hot
+============================================  ==========  ==========  ==========
+Top-plate capacitance (c1caps)                1892 fF     2159 fF     1650 fF
+Sampled share of it (c1caps)                  0.897       0.909       0.882
+Residue gain, input to output (rastep)        7.992       7.967       7.973
+Output at zero residue, from 0.75 vref        -13.2 mV    -8.0 mV     -20.0 mV
+Stage-2 trip offset at the output (s2off)     -9.0 mV     -11.9 mV    -8.6 mV
+Comparator 1 offset, no mismatch (c1off)      0.01 mV     -0.06 mV    0.01 mV
+Comparator 1 offset sigma (kit coefficient)   1.12 mV     1.12 mV     1.12 mV
+Comparator 1 noise, rms (c1noise)             0.19 mV     0.16 mV     0.23 mV
+Amplifier output noise, rms (ranoise)         0.68 mV     0.58 mV     0.81 mV
+============================================  ==========  ==========  ==========
+
+At ff_hot, the corner of the lowest SNDR, the spectrum of the worst seed
+(seed 7, 60.24 dB, drawn by ``make plots`` from the run's model records)
+shows a noise floor near -95 dB a bin (median), with the third and fifth
+harmonics (bins 1003 and 1059, folded) at -75 and -76 dB below the signal.
+Its DNL and INL come from a ramp of 2^20 samples. The INL shows the
+sawtooth of the interstage gain (0.3 % low at ff_hot) across the 31
+stage-1 segments.
+
+.. image:: plots/model_spectrum.png
+
+.. image:: plots/model_dnl_inl.png
+
+Without mismatch or noise the model gives the transistor code on 7 of the
+8 conv8 inputs at tt and ss_cold and on 5 at ff_hot, and is one code away
+on the others.
 
 6. Sequencer
 ============
