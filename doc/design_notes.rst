@@ -626,6 +626,14 @@ comp1_offset the comparator-1 fault would rerun all 40 of them, so it is
 entered against comparator1_systematic_offset, the nominal c1off runs at
 the three corners, which took 88 s.
 
+On commit dacd960, with the model, the sequencer bench and the flow,
+``.ci/run`` on a clean clone took 27 min 42 s on 8 cores, within the 30
+minute aim but with little to spare. colsar.toml took 1648 s, of which the
+rows took 994 s and the three planted faults 652 s, and resamp.toml 5 s.
+The faults run one after another, and the CDAC1 fault reruns the whole
+model bench at each corner (about 6.5 minutes of one thread each, with
+conv8 at 137 to 145 s and c1off at 92 to 97 s of it).
+
 10. Model
 =========
 

@@ -26,14 +26,16 @@ power-down sequence.
 
 The table gives each row of the specification and of the project's own
 configuration, with the worst figure over the corners from
-`signoff run signoff/colsar.toml` on commit bbe3964 at tt (1.80 V, 27 C),
+`signoff run signoff/colsar.toml` in `.ci/run` on a clean clone of commit
+dacd960 (SIGNOFF PASS) at tt (1.80 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
 res and cap low). The residue amplifier core is drawn, and every bench that
 holds it simulates its extraction (capacitance only). The other blocks are
 schematics with estimated wire loads. signoff's table labels every row of
 `colsar.toml` "on the schematic", because those blocks share each bench with
-the extracted core. Rows that are not met or not built yet are listed in
-`signoff/pending`, which CI prints. The estimates from .noise are marked.
+the extracted core. Rows that are not met or not built yet would be listed
+in `signoff/pending`, which CI prints; it lists none. The estimates from
+.noise are marked.
 
 | Row | Bench | Limit | Worst figure (corner) | Source |
 |---|---|---|---|---|
@@ -54,14 +56,22 @@ the extracted core. Rows that are not met or not built yet are listed in
 | Comparator 1 noise, 3 sigma | c1noise | 1.5 mV | 0.69 mV (ff_hot) | estimate from .noise, schematic |
 | Amplifier noise at the input, rms | ranoise | 0.10 mV | 0.099 mV (ff_hot) | estimate from .noise, extracted amplifier core |
 | 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.72 LSB (tt) | schematic, extracted amplifier core |
-| SNDR, DNL, model agreement | model | 56 dB, 0.7 LSB, 1 LSB | not built | model |
-| Sequencer bench, reset test, flow | logic, flow | 0 | not built | RTL |
+| Comparator strobes counted at their buffers | conv8 | 5 ns slip | 0.92 ns (ss_cold) | schematic, extracted amplifier core |
+| SNDR, 4096 points, -0.5 dBFS, worst of 20 seeds | model | 56 dB | 60.24 dB (ff_hot) | model, parameters from block runs |
+| DNL, worst of 20 seeds (stretch) | model | 0.7 LSB | 0.35 LSB (ss_cold) | model, parameters from block runs |
+| Model against transistors, 8 inputs | model | 1 LSB | 1 LSB (all) | model and schematic |
+| Sequencer bench failures, 16 and 32 MHz | logic | 0 | 0 | RTL, Icarus |
+| Outputs unknown after reset | logic | 0 | 0 | RTL, Icarus |
+| Flow setup and hold slack, 32 MHz, 5 % derate | flow | 0 ns | 0.619 ns, 0.202 ns | OpenROAD, sky130hd slow and fast |
+| Flow violations (routing, antenna, slew, capacitance) | flow | 0 | 0 | OpenROAD, sky130hd |
 
 `signoff run signoff/resamp.toml` passes on the same commit: no DRC error in
 KLayout's or Magic's rules, an LVS match through netgen, and a loop phase
 margin of at least 73.2 deg (ff_hot) on the extraction. The drawn core is
 38.6 um wide and 78.2 um high (3017 um2). `.ci/run` on a clean clone took
-14 min 52 s on 8 cores.
+27 min 42 s on 8 cores. All four planted faults are caught: comparator 1's
+pair, the CDAC1 MSB group in the model, the sequencer's stage-1 timing and
+the layout's input pair.
 
 The datasheet (doc/datasheet.rst) has the pins, the frame timing and the
 figures, doc/design_review.rst the review findings and doc/design_notes.rst
@@ -80,7 +90,7 @@ make flow       # takes the sequencer through the OpenROAD flow at 32 MHz
 ```
 
 `make signoff` runs the whole sign-off of both configurations (about
-15 minutes on 8 cores), and `.ci/run` does what CI does. `make mismatch` and
+28 minutes on 8 cores), and `.ci/run` does what CI does. `make mismatch` and
 `make crossings` run the recorded sweeps of doc/design_notes.rst (about 20
 and 5 minutes on 8 cores).
 
