@@ -630,9 +630,11 @@ On commit dacd960, with the model, the sequencer bench and the flow,
 ``.ci/run`` on a clean clone took 27 min 42 s on 8 cores, within the 30
 minute aim but with little to spare. colsar.toml took 1648 s, of which the
 rows took 994 s and the three planted faults 652 s, and resamp.toml 5 s.
-The faults run one after another, and the CDAC1 fault reruns the whole
-model bench at each corner (about 6.5 minutes of one thread each, with
-conv8 at 137 to 145 s and c1off at 92 to 97 s of it).
+The CDAC1 fault reruns the whole model bench at each corner (about 6.5
+minutes of one thread each, with conv8 at 137 to 145 s and c1off at 92 to
+97 s of it), and took the model's SNDR to 33.8 to 34.0 dB. The sequencer
+fault gave 3227 failures on the logic bench, and the comparator-1 fault
+-15.9 to -19.2 mV of systematic offset.
 
 10. Model
 =========
