@@ -45,22 +45,22 @@ comparators through latch-based clock gates.
 
 The macro has the following pins.
 
-=================  =====  =====================================================
-Pin                Dir    Function
-=================  =====  =====================================================
-vdda, vddd         supply 1.62 to 1.98 V, one supply on two pins
-vss                supply ground
-vref               in     1.00 V reference for both DACs
-vcm                in     0.75 V, the amplifier's reset level and CDAC2's top
-ibias              in     10 uA sourced into the pin, opened in power-down
-vin                in     0 to 1.0 V from the column's CDS stage
-clk                in     16 MHz (32 MHz in the 1 MS/s mode)
-rst_n              in     asynchronous reset, active low
-pd                 in     power-down request, asynchronous
-dout[9:0], dvalid  out    code, with a one-clock strobe
-d1[4:0], d2[5:0]   out    raw stage codes, delivered with dout
-ready              out    high while stage 1 converts
-=================  =====  =====================================================
+=================  ======  =====================================================
+Pin                Dir     Function
+=================  ======  =====================================================
+vdda, vddd         supply  1.62 to 1.98 V, one supply on two pins
+vss                supply  ground
+vref               in      1.00 V reference for both DACs
+vcm                in      0.75 V, the amplifier's reset level and CDAC2's top
+ibias              in      10 uA sourced into the pin, opened in power-down
+vin                in      0 to 1.0 V from the column's CDS stage
+clk                in      16 MHz (32 MHz in the 1 MS/s mode)
+rst_n              in      asynchronous reset, active low
+pd                 in      power-down request, asynchronous
+dout[9:0], dvalid  out     code, with a one-clock strobe
+d1[4:0], d2[5:0]   out     raw stage codes, delivered with dout
+ready              out     high while stage 1 converts
+=================  ======  =====================================================
 
 3. Frame timing
 ===============
@@ -135,7 +135,7 @@ Model against transistors (model)   1 LSB       1 LSB        1 LSB        1 LSB 
 1 MS/s conversion (fast8)           1.5 LSB     0.72 LSB     --           --           schematic (stretch)
 ==================================  ==========  ===========  ===========  ===========  ===========================
 
-The comparator 1 offset with mismatch is |mean| + 3 sigma at trial code
+The comparator 1 offset with mismatch is \|mean\| + 3 sigma at trial code
 11100 (4.55 mV at 00001), and without mismatch the larger of the two codes.
 The sequencer rows hold at one corner, in the same run: the bench and the
 reset test in Icarus give 0 failures and 0 unknown outputs, and the flow at
@@ -183,7 +183,7 @@ Comparator 1 offset without mismatch, code 00001       0.12 mV     -0.38 mV    0
 =====================================================  ==========  ==========  ==========
 
 Over 40 fixed mismatch seeds at ss_cold, comparator 1 driven from the real
-CDAC1 has |mean| + 3 sigma of 4.60 mV at trial code 11100 and 4.55 mV at
+CDAC1 has \|mean\| + 3 sigma of 4.60 mV at trial code 11100 and 4.55 mV at
 trial code 00001.
 
 The code error of conv8 at each corner is shown below (``make plots``).

@@ -186,7 +186,7 @@ ff_hot, about 0.2 uA a comparator. At L = 0.25 um the leakage is
 4.5 Offset margin
 -----------------
 
-A 24/0.5 pair gave 5.1 mV (|mean| + 3 sigma, 40 samples at ss_cold) against
+A 24/0.5 pair gave 5.1 mV (\|mean\| + 3 sigma, 40 samples at ss_cold) against
 the 6 mV design gate. The 24/0.75 pair gave 3.83 mV in the first c1off
 bench, which drove the top plates through 200 Ohm.
 
@@ -198,7 +198,7 @@ frame's own edges, and searches the trip point at trial code 11100 (half-unit
 A at vref) and at trial code 00001 (30.5 of the 32 units on the NMOS
 switches). With C_h straight to vss it read 1.70 and 1.71 mV at tt, 3.25
 and 1.48 mV at ss_cold and 1.33 and 2.06 mV at ff_hot (nominal, the two
-codes), and over 40 samples at ss_cold |mean| + 3 sigma was 7.27 and
+codes), and over 40 samples at ss_cold \|mean\| + 3 sigma was 7.27 and
 5.46 mV against the 6 mV design gate. During a decision the top plates
 reached ground only through the reference switches (4.6 kOhm for the
 16-unit PMOS and 2.8 kOhm for a minimum NMOS at ss_cold), so the kickback
@@ -430,7 +430,7 @@ The wake bench now ends every frame in power-down and counts codes that come
 without dvalid (row pd_entry_last_code, 0 at every corner).
 
 6.2 Comparator strobes through a clock gate
-------------------------------------------
+-------------------------------------------
 
 The comparator strobes were the AND of a flip-flop and the inverted clock.
 A synthesised AND of that kind can glitch once the flow resizes or
