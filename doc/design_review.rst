@@ -207,10 +207,12 @@ The table gives each failing case, its severity, the fix and its coverage.
      - moderate
      - Both are registers now (dac1_span and park2), with the same timing
        at every half clock. The other switch controls are single registers,
-       or ORs of two registers whose high phases overlap, except smp1, tsw1
-       and hsw1 at a wake, where the waking term falls as track1 rises at
-       the start of tracking. A glitch there only interrupts tracking for
-       the width of the glitch, early in an 8-clock tracking phase.
+       or ORs of two registers whose high phases overlap, with two
+       exceptions at the start of tracking: tsw1 at k = 31 to 0, where hold1
+       falls as track1 rises, and smp1, tsw1 and hsw1 at a wake, where the
+       waking term falls as track1 rises. A glitch there only interrupts
+       tracking for its own width, early in an 8-clock tracking phase, so
+       these are left as they are.
      - logic_bench (every control at every half clock, unchanged); the
        transistor benches do not see gate delays
    * - G2
