@@ -69,7 +69,7 @@ def compose(deck, title, env):
 
 
 def run_deck(deck, name, folder, env, minutes=20):
-    """Runs one deck in folder/name and returns {figure: value} of its log."""
+    """Runs one deck in folder/name and returns its log."""
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(SPICEINIT)
@@ -84,9 +84,9 @@ def run_deck(deck, name, folder, env, minutes=20):
     if done.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {done.returncode}, see {work / 'run.log'}")
     for bad in ("Error", "failed", "no offset printed", "singular matrix"):
-        if re.search(rf"^.*{bad}.*$", log, re.M):
-            line = re.search(rf"^.*{bad}.*$", log, re.M).group(0).strip()
-            raise BlockError(f"{name}: the log reports '{line}'")
+        found = re.search(rf"^.*{bad}.*$", log, re.M)
+        if found:
+            raise BlockError(f"{name}: the log reports '{found.group(0).strip()}'")
     return log
 
 

@@ -8,7 +8,7 @@ Two-Stage Pipelined SAR Analog-to-Digital Converter for CMOS Image Sensors")
 by section and equation where a term comes from there. Voltages are in
 volts, capacitances in farads, and codes are integers."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -53,8 +53,6 @@ class Parameters:
     offset2: float                    # trip point minus ideal level, at the amplifier output
     sigma_offset2: float
     noise2: float
-
-    extra: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -117,12 +115,12 @@ def draw(params, rng=None):
 
 # ---------------------------------------------------------------- conversion
 
-def top_level(inst, vref, code, half_a, half_b):
+def top_level(weight1, vref, code, half_a, half_b):
     """Bottom-plate share of the top plates for a stage-1 code and half-units."""
     level = np.zeros(np.shape(code))
     for bit in range(BITS1):
-        level = level + inst.weight1[str(bit)] * ((code >> bit) & 1)
-    return vref * (level + inst.weight1["a"] * half_a + inst.weight1["b"] * half_b)
+        level = level + weight1[str(bit)] * ((code >> bit) & 1)
+    return vref * (level + weight1["a"] * half_a + weight1["b"] * half_b)
 
 
 def convert(x, params, inst, rng=None):
@@ -141,14 +139,14 @@ def convert(x, params, inst, rng=None):
     code1 = np.zeros(x.shape, dtype=int)
     for bit in reversed(range(BITS1)):
         trial = code1 | (1 << bit)
-        above = top_level(inst, params.vref, trial, 1, 0) - sampled * x_s \
+        above = top_level(inst.weight1, params.vref, trial, 1, 0) - sampled * x_s \
             - inst.offset1 - noise(params.noise1) > 0
         code1 = np.where(above, code1, trial)
 
     # residue: top plates on the summing node, both half-units at vref; the gain
     # holds C_top/C_f, the loop's finite gain and the settling at 500 ns
     # (Zeevi et al., section III.B, eqs. 5 to 8)
-    residue = sampled * x_s - top_level(inst, params.vref, code1, 1, 1)
+    residue = sampled * x_s - top_level(inst.weight1, params.vref, code1, 1, 1)
     out = inst.out_zero + inst.gain * residue + noise(params.noise_amp)
 
     # stage 2: window level of trial c against the sampled output; c2 high clears the bit

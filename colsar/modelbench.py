@@ -43,17 +43,15 @@ def simulate(env, folder):
         "c1off":   ["offset_mv", "offset_low_mv"],
         "c1noise": ["vn_rms_mv"],
         "ranoise": ["out_rms_mv", "vin_rms_mv"],
+        "conv8":   None,
     }
     found = {}
     for name, wanted in runs.items():
         started = time.time()
         log = blocks.run_deck(f"bench/{name}.sp", name, folder, env)
-        found[name] = blocks.figures(log, wanted, name)
+        found[name] = log if wanted is None else blocks.figures(log, wanted, name)
         print(f"block run {name}: {time.time() - started:.0f} s", file=sys.stderr)
-    started = time.time()
-    conv8 = blocks.run_deck("bench/conv8.sp", "conv8", folder, env)
-    print(f"block run conv8: {time.time() - started:.0f} s", file=sys.stderr)
-    return found, conv8
+    return found, found.pop("conv8")
 
 
 # ---------------------------------------------------------------- parameters
@@ -67,10 +65,10 @@ def offset_sigma(netlist, cell, gate, pdk_root):
 
 def unit_sigma(sizes, pdk_root):
     """Relative sigma of one MIM unit from the kit's area coefficient."""
-    widths = {size for size in sizes}
-    if len(widths) != 1:
-        raise blocks.BlockError(f"MIM units of unequal size {sorted(widths)} in one array")
-    width, length = widths.pop()
+    shapes = set(sizes)
+    if len(shapes) != 1:
+        raise blocks.BlockError(f"MIM units of unequal size {sorted(shapes)} in one array")
+    width, length = shapes.pop()
     return blocks.kit_parameter("sw_mm_cmim", pdk_root) / math.sqrt(width * length)
 
 
@@ -102,10 +100,8 @@ def parameters(found, netlist, temp_c, pdk_root):
     # residue gain and zero from the two rastep frames, with the same weights
     step = found["rastep"]
     vref = step["vref_m"]
-    nominal = model.Instance(weight1=weight1, c_top=c_top, gain=1.0, out_zero=0.0,
-                             level2=np.zeros(1), offset1=0.0, offset2=0.0)
     sampled = sum(weight1.values())
-    residues = [sampled * RASTEP_VIN - model.top_level(nominal, vref, code, 1, 1)
+    residues = [sampled * RASTEP_VIN - model.top_level(weight1, vref, code, 1, 1)
                 for code in RASTEP_CODES]
     gain = (step["fin_0"] - step["fin_1"]) / (residues[0] - residues[1])
     out_zero = (step["fin_0"] + step["fin_1"]) / 2 - gain * (residues[0] + residues[1]) / 2
@@ -155,11 +151,11 @@ def agreement(params, conv8_log):
     return worst, inputs, modelled, transistor
 
 
-def write_records(path, best, worst):
+def write_records(path, best_seed, worst):
     """Spectrum and linearity records of the worst seed, for the datasheet plots."""
     seed, sndr, codes, dnl, inl = worst
     power = measure.spectrum(codes)
-    lines = [f"# model records, worst seed {seed}, SNDR {sndr:.2f} dB; best seed {best[0]}",
+    lines = [f"# model records, worst seed {seed}, SNDR {sndr:.2f} dB; best seed {best_seed}",
              "# bin power_dbfs"]
     reference = power[CYCLES]
     lines += [f"bin {k} {10 * np.log10(max(p, 1e-30) / reference):.3f}" for k, p in enumerate(power)]
@@ -213,7 +209,7 @@ def main():
 
     by_sndr = sorted(results, key=lambda row: row[1])
     write_records(Path(env["SIGNOFF_DIR"]) / "model_records.txt",
-                  (by_sndr[-1][0],), (by_sndr[0][0], by_sndr[0][1], *by_sndr[0][3:]))
+                  by_sndr[-1][0], (by_sndr[0][0], by_sndr[0][1], *by_sndr[0][3:]))
     return 0
 
 
