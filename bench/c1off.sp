@@ -105,7 +105,7 @@ xld_p    c1_p  vss vss vddd vddd c1_pl    sky130_fd_sc_hd__inv_1
 xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
 
 .save v(top) v(ref) v(c1_p) v(c1_n) v(vdda)
-.tran 50p {tstop}
+.tran 200p {tstop}
 
 * ---------------------------------------------------------------- search
 * Each trial is a fresh transient with one strobe. The offset is the
@@ -113,8 +113,9 @@ xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
 * the capacitive divider and the switch injection need no correction. The
 * first two trials check that the range brackets the trip point, and any
 * trial that fails a check marks its search bad, so that no figure is
-* printed for it. Ten halvings of the 60 mV range leave 59 uV. The 50 ps step is needed, because with 0.5 ns decisions
-* within 0.5 mV of the trip point came out wrong.
+* printed for it. Ten halvings of the 60 mV range leave 59 uV. At a 200 ps
+* maximum step the offsets lie within 40 uV of those at 50 ps, and within
+* 4 uV of those at 100 ps (design notes, section 2.6).
 
 .control
   * tstrb and tread of the frame above

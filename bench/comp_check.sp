@@ -303,7 +303,7 @@ xl2n     outn2    vss vss vdd vdd  outn2_l sky130_fd_sc_hd__inv_1
 * checked frame flips its latch. The trip point moves by up to 0.5 mV with
 * the time since the previous strobe, which is why each frame has its own.
 * A failed measure keeps its preset value and counts as a wrong decision.
-* The frames need the 50 ps time step, as in c1off.
+* The frames use a 50 ps maximum step (design notes, section 2.5).
 
 .control
   setplot const

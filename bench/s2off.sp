@@ -87,13 +87,14 @@ xcomp2   top2 vcm c2clk_g c2_p c2_n vdda vss comp2
 xld_p    c2_p  vss vss vddd vddd c2       sky130_fd_sc_hd__buf_1
 
 .save v(c2_p) v(c2_n) v(vref) v(vdda)
-.tran 50p {tstop}
+.tran 200p {tstop}
 
 * ---------------------------------------------------------------- search
 * Each trial is a fresh transient with one strobe, as in c1off. The trip point
 * is the amplifier output at which comparator 2 changes its decision, and the
 * offset is its distance from 0.75 vref, the ideal level of trial 100000.
-* Eleven halvings of the 40 mV range leave 20 uV.
+* Eleven halvings of the 40 mV range leave 20 uV. The 200 ps maximum step
+* moves the offset by at most 40 uV from 50 ps (design notes, section 2.6).
 
 .control
   setplot const

@@ -99,6 +99,44 @@ idle run of comp_check uses Gear. Inside ``.control``, ``>`` redirects output
 (comparisons use ``gt``), and vectors made with ``let`` vanish with each new
 run, so the offset search keeps its state in ``setplot const``.
 
+2.6 Step of the offset searches
+-------------------------------
+
+The first CI run with the model took 1735 s of the 30 minutes, and the 40
+c1off samples at ss_cold were half of the sign-off's CPU: each sample ran 24
+transients of 158 ns at a 50 ps maximum step (82 to 91 s). The step came
+from an early comparator bench (section 2.5). Both offset searches were
+rerun at larger steps on the same seeds (signoff sim signoff/colsar.toml
+c1off --corner ss_cold --samples 6, nominal and samples 1 to 6; c1off
+nominal at tt and ff_hot; s2off from the model's composed decks at all
+three corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - c1off, largest change from 50 ps (14 values at ss_cold, 4 at tt and ff_hot)
+     - s2off, largest change from 50 ps
+     - Time of one run
+   * - 100 ps
+     - 35 uV
+     -
+     - c1off about 52 s
+   * - 200 ps
+     - 39 uV (within 4 uV of 100 ps)
+     - 39 uV
+     - c1off 28 to 33 s, s2off 18 to 22 s (66 to 70 s at 50 ps)
+   * - 500 ps
+     - 62 uV
+     -
+     - c1off about 19 s
+
+Every change is within one step of the 59 uV search resolution, and no
+search failed its checks (every decision beyond half the supply at the read
+time) at any step, so the wrong decisions of section 2.5 did not show with
+the present comparator. Both searches now use 200 ps;
+comp_check, which no row reads, keeps 50 ps.
+
 3. CDAC1 and CDAC2
 ==================
 
