@@ -103,7 +103,7 @@ The table gives each row of the specification and of the project's own
 configuration at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every
 figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-dacd960 (``signoff run signoff/colsar.toml``, SIGNOFF PASS). The residue
+1132e82 (``signoff run signoff/colsar.toml``, SIGNOFF PASS). The residue
 amplifier core is drawn, and every bench that holds it simulates its
 extraction (capacitance only). The other blocks are schematics with
 estimated wire loads. The noise figures are estimates from .noise. A dash
@@ -123,14 +123,14 @@ Power-down current, 85 C (pdcur)    5 uA        0.0027 uA    0.0021 uA    0.0071
 Loop phase margin (raloop)          60 deg      74.3 deg     75.6 deg     73.2 deg     extracted core
 Bias wake-up (biaswake)             2 us        0.25 us      0.27 us      0.25 us      extracted core
 vin disturbance (vingate)           0.5 mV      0.094 mV     0.102 mV     0.091 mV     schematic
-Comparator 1 offset, 40 seeds       10 mV       --           4.60 mV      --           schematic
-Comparator 1 design gate, 40 seeds  6 mV        --           4.60 mV      --           schematic
-Comparator 1 offset, no mismatch    1 mV        0.12 mV      0.38 mV      0.31 mV      schematic
+Comparator 1 offset, 40 seeds       10 mV       --           4.62 mV      --           schematic
+Comparator 1 design gate, 40 seeds  6 mV        --           4.62 mV      --           schematic
+Comparator 1 offset, no mismatch    1 mV        0.11 mV      0.39 mV      0.30 mV      schematic
 Comparator 1 noise, 3 sigma         1.5 mV      0.58 mV      0.49 mV      0.69 mV      estimate from .noise
 Amplifier noise, rms at the input   0.10 mV     0.085 mV     0.075 mV     0.099 mV     estimate from .noise
 Strobe count, slip (conv8)          5 ns        0.71 ns      0.92 ns      0.60 ns      schematic, extracted core
-SNDR, worst of 20 seeds (model)     56 dB       60.44 dB     60.55 dB     60.24 dB     model
-DNL, worst of 20 seeds (model)      0.7 LSB     0.25 LSB     0.35 LSB     0.32 LSB     model (stretch)
+SNDR, worst of 20 seeds (model)     56 dB       60.45 dB     60.56 dB     60.24 dB     model
+DNL, worst of 20 seeds (model)      0.7 LSB     0.25 LSB     0.36 LSB     0.32 LSB     model (stretch)
 Model against transistors (model)   1 LSB       1 LSB        1 LSB        1 LSB        model, schematic
 1 MS/s conversion (fast8)           1.5 LSB     0.72 LSB     --           --           schematic (stretch)
 ==================================  ==========  ===========  ===========  ===========  ===========================
@@ -178,12 +178,12 @@ Figure                                                 tt          ss_cold     f
 =====================================================  ==========  ==========  ==========
 Comparator 1 input noise, 3 sigma, at the top plates   0.58 mV     0.49 mV     0.69 mV
 Amplifier noise in amplification, rms, at the input    0.085 mV    0.075 mV    0.099 mV
-Comparator 1 offset without mismatch, code 11100       -0.09 mV    0.26 mV     -0.28 mV
-Comparator 1 offset without mismatch, code 00001       0.12 mV     -0.38 mV    0.31 mV
+Comparator 1 offset without mismatch, code 11100       -0.09 mV    0.27 mV     -0.28 mV
+Comparator 1 offset without mismatch, code 00001       0.11 mV     -0.39 mV    0.30 mV
 =====================================================  ==========  ==========  ==========
 
 Over 40 fixed mismatch seeds at ss_cold, comparator 1 driven from the real
-CDAC1 has \|mean\| + 3 sigma of 4.60 mV at trial code 11100 and 4.55 mV at
+CDAC1 has \|mean\| + 3 sigma of 4.62 mV at trial code 11100 and 4.55 mV at
 trial code 00001.
 
 The code error of conv8 at each corner is shown below (``make plots``).
@@ -215,7 +215,7 @@ Top-plate capacitance (c1caps)                1892 fF     2159 fF     1650 fF
 Sampled share of it (c1caps)                  0.897       0.909       0.882
 Residue gain, input to output (rastep)        7.992       7.967       7.973
 Output at zero residue, from 0.75 vref        -13.2 mV    -8.0 mV     -20.0 mV
-Stage-2 trip offset at the output (s2off)     -9.0 mV     -11.9 mV    -8.6 mV
+Stage-2 trip offset at the output (s2off)     -9.1 mV     -11.9 mV    -8.6 mV
 Comparator 1 offset, no mismatch (c1off)      0.01 mV     -0.06 mV    0.01 mV
 Comparator 1 offset sigma (kit coefficient)   1.12 mV     1.12 mV     1.12 mV
 Comparator 1 noise, rms (c1noise)             0.19 mV     0.16 mV     0.23 mV

@@ -43,7 +43,8 @@ In the sign-off run on commit bbe3964, with the lower amplifier current and
 the extracted core, the runs took 128 to 145 s (conv8), 119 to 135 s
 (redund, 18.3 us), 289 to 331 s (wake, now 59.9 us with one 20.6 us
 power-down), 41 to 46 s (rastep) and 79 to 89 s for each c1off sample
-(24 transients of 153 ns behind the real CDAC1 at a 50 ps step). Every run
+(24 transients of 153 ns behind the real CDAC1 at a 50 ps step; 25 to 31 s
+at the 200 ps step of section 2.6). Every run
 stays well inside 15 minutes of one thread. The time of the whole sign-off
 run is given in section 9.
 
@@ -102,8 +103,8 @@ run, so the offset search keeps its state in ``setplot const``.
 2.6 Step of the offset searches
 -------------------------------
 
-The first CI run with the model took 1735 s of the 30 minutes, and the 40
-c1off samples at ss_cold were half of the sign-off's CPU: each sample ran 24
+``.ci/run`` with the model took 27 min 42 s of the 30 minutes (section 9),
+and the 40 c1off samples at ss_cold were half of the sign-off's CPU: each sample ran 24
 transients of 158 ns at a 50 ps maximum step (82 to 91 s). The step came
 from an early comparator bench (section 2.5). Both offset searches were
 rerun at larger steps on the same seeds (signoff sim signoff/colsar.toml
@@ -673,6 +674,17 @@ minutes of one thread each, with conv8 at 137 to 145 s and c1off at 92 to
 97 s of it), and took the model's SNDR to 33.8 to 34.0 dB. The sequencer
 fault gave 3227 failures on the logic bench, and the comparator-1 fault
 -15.9 to -19.2 mV of systematic offset.
+
+With the offset searches at a 200 ps step (section 2.6), ``.ci/run`` on a
+clean clone of commit 1132e82 took 18 min 55 s on 8 cores: colsar.toml
+1118 s (rows 634 s, faults 484 s) and resamp.toml 7 s. A c1off sample now
+takes 25 to 31 s, and the model bench 224 to 248 s a corner (c1off 26 s,
+s2off 14 to 17 s). Every figure outside the two searches and the model came
+out as on dacd960; comp1_offset moved from 4.60 to 4.62 mV, the systematic
+offsets by at most 14 uV, and the model's worst SNDR stayed at 60.24 dB
+(ff_hot). All four planted faults were caught again, with the same
+figures as on dacd960 (33.8 to 34.0 dB, -15.9 to -19.2 mV, 3227 failures,
+and the layout fault in resamp.toml's LVS).
 
 10. Model
 =========

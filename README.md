@@ -27,7 +27,7 @@ power-down sequence.
 The table gives each row of the specification and of the project's own
 configuration, with the worst figure over the corners from
 `signoff run signoff/colsar.toml` in `.ci/run` on a clean clone of commit
-dacd960 (SIGNOFF PASS) at tt (1.80 V, 27 C),
+1132e82 (SIGNOFF PASS) at tt (1.80 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
 res and cap low). The residue amplifier core is drawn, and every bench that
 holds it simulates its extraction (capacitance only). The other blocks are
@@ -41,7 +41,7 @@ in `signoff/pending`, which CI prints; it lists none. The estimates from
 |---|---|---|---|---|
 | DC linearity, 8 inputs | conv8 | 1.5 LSB | 0.51 LSB (tt) | schematic, extracted amplifier core |
 | Residue error, 250 mV steps | rastep | 1.9 mV | 0.94 mV (ss_cold) | extracted amplifier core, schematic loads |
-| Comparator 1 offset, 40 seeds, trial code 11100 | c1off | 10 mV | 4.60 mV (ss_cold) | schematic, driven from the real CDAC1 |
+| Comparator 1 offset, 40 seeds, trial code 11100 | c1off | 10 mV | 4.62 mV (ss_cold) | schematic, driven from the real CDAC1 |
 | Conversion 2 us after pd release | wake | 1.5 LSB | 0.67 LSB (ss_cold) | schematic, extracted amplifier core |
 | Power-down current at 85 C | pdcur | 5 uA | 0.0071 uA (ff_hot) | schematic, extracted amplifier core |
 | Analog power at 500 kS/s | conv8 | 0.8 mW | 0.070 mW (tt) | schematic, extracted amplifier core |
@@ -51,14 +51,14 @@ in `signoff/pending`, which CI prints; it lists none. The estimates from
 | Last code before power-down delivered | wake | 0 lost | 0 (all) | schematic, extracted amplifier core |
 | vin pin disturbance during conversion | vingate | 0.5 mV | 0.10 mV (ss_cold) | schematic |
 | Redundancy, stage 1 forced 13.5 codes wrong | redund | 1.5 LSB | 1.02 LSB (ss_cold) | schematic, extracted amplifier core |
-| Comparator 1 design gate, 40 seeds, both codes | c1off | 6 mV | 4.60 mV (ss_cold) | schematic |
-| Comparator 1 systematic offset, both codes | c1off | 1 mV | 0.38 mV (ss_cold) | schematic |
+| Comparator 1 design gate, 40 seeds, both codes | c1off | 6 mV | 4.62 mV (ss_cold) | schematic |
+| Comparator 1 systematic offset, both codes | c1off | 1 mV | 0.39 mV (ss_cold) | schematic |
 | Comparator 1 noise, 3 sigma | c1noise | 1.5 mV | 0.69 mV (ff_hot) | estimate from .noise, schematic |
 | Amplifier noise at the input, rms | ranoise | 0.10 mV | 0.099 mV (ff_hot) | estimate from .noise, extracted amplifier core |
 | 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.72 LSB (tt) | schematic, extracted amplifier core |
 | Comparator strobes counted at their buffers | conv8 | 5 ns slip | 0.92 ns (ss_cold) | schematic, extracted amplifier core |
 | SNDR, 4096 points, -0.5 dBFS, worst of 20 seeds | model | 56 dB | 60.24 dB (ff_hot) | model, parameters from block runs |
-| DNL, worst of 20 seeds (stretch) | model | 0.7 LSB | 0.35 LSB (ss_cold) | model, parameters from block runs |
+| DNL, worst of 20 seeds (stretch) | model | 0.7 LSB | 0.36 LSB (ss_cold) | model, parameters from block runs |
 | Model against transistors, 8 inputs | model | 1 LSB | 1 LSB (all) | model and schematic |
 | Sequencer bench failures, 16 and 32 MHz | logic | 0 | 0 | RTL, Icarus |
 | Outputs unknown after reset | logic | 0 | 0 | RTL, Icarus |
@@ -69,7 +69,7 @@ in `signoff/pending`, which CI prints; it lists none. The estimates from
 KLayout's or Magic's rules, an LVS match through netgen, and a loop phase
 margin of at least 73.2 deg (ff_hot) on the extraction. The drawn core is
 38.6 um wide and 78.2 um high (3017 um2). `.ci/run` on a clean clone took
-27 min 42 s on 8 cores. All four planted faults are caught: comparator 1's
+18 min 55 s on 8 cores. All four planted faults are caught: comparator 1's
 pair, the CDAC1 MSB group in the model, the sequencer's stage-1 timing and
 the layout's input pair.
 
@@ -90,7 +90,7 @@ make flow       # takes the sequencer through the OpenROAD flow at 32 MHz
 ```
 
 `make signoff` runs the whole sign-off of both configurations (about
-28 minutes on 8 cores), and `.ci/run` does what CI does. `make mismatch` and
+19 minutes on 8 cores), and `.ci/run` does what CI does. `make mismatch` and
 `make crossings` run the recorded sweeps of doc/design_notes.rst (about 20
 and 5 minutes on 8 cores).
 
