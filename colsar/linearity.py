@@ -53,6 +53,11 @@ def read_log(text):
             for index, row in found.items()}
 
 
+def without_dvalid(rows):
+    """Indices of the conversions of read_log whose code came without dvalid."""
+    return [index for index, (_, _, valid, _) in rows.items() if valid <= 0.5]
+
+
 def fit_line(inputs, codes):
     """Least-squares offset and gain of codes against ideal codes."""
     count = len(inputs)
@@ -87,8 +92,7 @@ def evaluate(bench, text):
             for vin, code, valid, forced in rows.values() if valid > 0.5]
     lost = len(rows) - len(kept)
     if lost and bench not in LOSSY:
-        missing = [index for index, (_, _, valid, _) in rows.items() if valid <= 0.5]
-        raise BenchError(f"conversions {missing} came without dvalid")
+        raise BenchError(f"conversions {without_dvalid(rows)} came without dvalid")
     left, offset, gain = residuals([x for x, _, _ in kept], [code for _, code, _ in kept],
                                    [not forced for _, _, forced in kept])
     figures = {"err_lsb": max(abs(r) for r in left), "offset_lsb": offset, "gain": gain,

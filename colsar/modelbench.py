@@ -141,7 +141,7 @@ def seed_figures(params, seed):
 def agreement(params, conv8_log):
     """(largest code difference, inputs, model codes, transistor codes) on conv8's inputs."""
     rows = linearity.read_log(conv8_log)
-    lost = [index for index, row in rows.items() if row[2] <= 0.5]
+    lost = linearity.without_dvalid(rows)
     if lost:
         raise linearity.BenchError(f"transistor conversions {lost} came without dvalid")
     inputs = [rows[i][0] for i in sorted(rows)]
