@@ -7,7 +7,7 @@
 .include ../spice/comp1.sp
 
 .param vinput = 0.5
-.param b4 = 1  b3 = 1  b2 = 1  b1 = 0  b0 = 0  ba = 1  bb = 0
+.param b4 = 1  b3 = 1  b2 = 1  b1 = 1  b0 = 1  ba = 1  bb = 0
 
 * One frame from the end of tracking, with the sequencer's edges: top and C_h
 * switches open, input gates open half a clock later, reference switches
@@ -125,14 +125,15 @@ xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
   let ncode   = 0
   while ncode < 2
 
-    * code 28 (trial 11100), then trial 00001 with the top plates on the NMOS
+    * trial 11111, where the switch mix of the top plates differs most from
+    * that of C_h, then trial 00001 with the top plates on the NMOS
     if ncode eq 0
       alterparam b4 = 1
       alterparam b3 = 1
       alterparam b2 = 1
-      alterparam b1 = 0
-      alterparam b0 = 0
-      let vtrip = 28.5/32
+      alterparam b1 = 1
+      alterparam b0 = 1
+      let vtrip = 31.5/32
     else
       alterparam b4 = 0
       alterparam b3 = 0
