@@ -52,6 +52,7 @@ bd1    d1_code 0 v = (16*v(dp1_4) + 8*v(dp1_3) + 4*v(dp1_2) + 2*v(dp1_1) + v(dp1
 .meas tran fin_1  find v(xadc.amp) at={t0 + 1*tfr + 25.45*tclk}
 .meas tran fin_2  find v(xadc.amp) at={t0 + 2*tfr + 25.45*tclk}
 .meas tran fin_3  find v(xadc.amp) at={t0 + 3*tfr + 25.45*tclk}
+.meas tran vref_m avg  v(vref) from={t0 + 2*tfr + 18*tclk} to={t0 + 2*tfr + 25*tclk}
 .meas tran d1_1   find v(d1_code) at={t0 + 1*tfr + 24*tclk}
 .meas tran d1_2   find v(d1_code) at={t0 + 2*tfr + 24*tclk}
 .meas tran d1_3   find v(d1_code) at={t0 + 3*tfr + 24*tclk}
@@ -65,5 +66,5 @@ bd1    d1_code 0 v = (16*v(dp1_4) + 8*v(dp1_3) + 4*v(dp1_2) + 2*v(dp1_1) + v(dp1
 .meas tran err_mv      param='code_ok > 0.5 ? max(err_neg_mv, err_pos_mv) : 1e3'
 .meas tran zero_mv     param='1e3*(fin_2 - 0.75)'
 
-.save v(xadc.amp) v(d1_code)
+.save v(xadc.amp) v(d1_code) v(vref)
 .end

@@ -39,9 +39,12 @@ class Parameters:
     sigma_offset1: float              # random, from the kit's pair coefficient
     noise1: float                     # rms, estimate from .noise
 
-    # residue amplifier
-    gain: float                       # output volts per top-plate volt of residue
-    out_zero: float                   # output at zero residue
+    # residue amplifier, through the three points of the step run: two gains
+    # meet at the middle point, so the two ends of the output range may differ
+    gain_low: float                   # output volts per top-plate volt below the middle
+    gain_high: float                  # and above it
+    residue_mid: float                # residue of the middle point, top-plate volts
+    out_mid: float                    # output there
     units_f: int                      # C_f units
     sigma_unit_f: float
     sigma_offset_amp: float           # random OTA offset, at the output
@@ -61,8 +64,9 @@ class Instance:
 
     weight1: dict
     c_top: float
-    gain: float
-    out_zero: float
+    gain_low: float
+    gain_high: float
+    out_mid: float
     level2: np.ndarray                # window level of each stage-2 code, volts
     offset1: float
     offset2: float
@@ -95,7 +99,7 @@ def draw(params, rng=None):
 
     # C_f sets the residue gain C_top/C_f together with the loop gain
     c_f = unit(params.units_f, params.sigma_unit_f).mean()
-    gain = params.gain * (c_top / params.c_top) / c_f
+    scale_gain = (c_top / params.c_top) / c_f
 
     # CDAC2 window levels: the fixed units and the set bits at vref, over all sampled units
     units2 = {g: unit(n, params.sigma_unit2).sum() for g, n in params.units2.items()}
@@ -106,8 +110,9 @@ def draw(params, rng=None):
         level2 = level2 + units2[str(bit)] * ((codes >> bit) & 1)
     level2 = params.vref * level2 / total2
 
-    return Instance(weight1=weight1, c_top=c_top, gain=gain,
-                    out_zero=params.out_zero + normal(params.sigma_offset_amp),
+    return Instance(weight1=weight1, c_top=c_top,
+                    gain_low=params.gain_low * scale_gain, gain_high=params.gain_high * scale_gain,
+                    out_mid=params.out_mid + normal(params.sigma_offset_amp),
                     level2=level2,
                     offset1=params.offset1 + normal(params.sigma_offset1),
                     offset2=params.offset2 + normal(params.sigma_offset2))
@@ -143,11 +148,12 @@ def convert(x, params, inst, rng=None):
             - inst.offset1 - noise(params.noise1) > 0
         code1 = np.where(above, code1, trial)
 
-    # residue: top plates on the summing node, both half-units at vref; the gain
-    # holds C_top/C_f, the loop's finite gain and the settling at 500 ns
-    # (Zeevi et al., section III.B, eqs. 5 to 8)
-    residue = sampled * x_s - top_level(inst.weight1, params.vref, code1, 1, 1)
-    out = inst.out_zero + inst.gain * residue + noise(params.noise_amp)
+    # residue: top plates on the summing node, both half-units at vref; each gain
+    # holds C_top/C_f, the loop's finite gain and the settling within the
+    # amplification time (Zeevi et al., section III.B, eqs. 5 to 8)
+    residue = sampled * x_s - top_level(inst.weight1, params.vref, code1, 1, 1) - params.residue_mid
+    gain = np.where(residue < 0, inst.gain_low, inst.gain_high)
+    out = inst.out_mid + gain * residue + noise(params.noise_amp)
 
     # stage 2: window level of trial c against the sampled output; c2 high clears the bit
     code2 = np.zeros(x.shape, dtype=int)

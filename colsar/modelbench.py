@@ -27,8 +27,8 @@ CYCLES = 1031                  # prime, so every code is visited
 AMPLITUDE_DBFS = -0.5
 RAMP_SAMPLES = 2 ** 20
 FULL_SCALE = 1.0
-RASTEP_VIN = 544 / 1024
-RASTEP_CODES = (15, 17)
+RASTEP_VIN = (512 / 1024, 544 / 1024, 576 / 1024)
+RASTEP_CODE = 16
 
 
 # ---------------------------------------------------------------- block runs
@@ -39,7 +39,7 @@ def simulate(env, folder):
         "c1caps":  ["weight_4", "weight_3", "weight_2", "weight_1", "weight_0",
                     "weight_a", "weight_b", "ctop_ff"],
         "s2off":   ["offset_mv"],
-        "rastep":  ["fin_0", "fin_1", "vref_m", "err_mv"],
+        "rastep":  ["fin_1", "fin_2", "fin_3", "vref_m", "err_mv"],
         "c1off":   ["offset_mv", "offset_low_mv"],
         "c1noise": ["vn_rms_mv"],
         "ranoise": ["out_rms_mv", "vin_rms_mv"],
@@ -97,14 +97,15 @@ def parameters(found, netlist, temp_c, pdk_root):
     if not feedback:
         raise blocks.BlockError("resamp holds no MIM units between sum and out (C_f)")
 
-    # residue gain and zero from the two rastep frames, with the same weights
+    # residue gains below and above the zero-residue frame of rastep, whose
+    # three frames hold the same stage-1 code
     step = found["rastep"]
     vref = step["vref_m"]
     sampled = sum(weight1.values())
-    residues = [sampled * RASTEP_VIN - model.top_level(weight1, vref, code, 1, 1)
-                for code in RASTEP_CODES]
-    gain = (step["fin_0"] - step["fin_1"]) / (residues[0] - residues[1])
-    out_zero = (step["fin_0"] + step["fin_1"]) / 2 - gain * (residues[0] + residues[1]) / 2
+    residues = [sampled * x - model.top_level(weight1, vref, RASTEP_CODE, 1, 1) for x in RASTEP_VIN]
+    outputs = [step["fin_1"], step["fin_2"], step["fin_3"]]
+    gain_low = (outputs[1] - outputs[0]) / (residues[1] - residues[0])
+    gain_high = (outputs[2] - outputs[1]) / (residues[2] - residues[1])
 
     sigma1, area1 = offset_sigma(netlist, "comp1", "inp", pdk_root)
     sigma2, area2 = offset_sigma(netlist, "comp2", "inp", pdk_root)
@@ -116,7 +117,8 @@ def parameters(found, netlist, temp_c, pdk_root):
         vref=vref, temp_c=temp_c,
         weight1=weight1, c_top=c_top, units1=units1, sigma_unit1=unit_sigma(sizes1, pdk_root),
         offset1=offset1, sigma_offset1=sigma1, noise1=noise1,
-        gain=gain, out_zero=out_zero, units_f=len(feedback),
+        gain_low=gain_low, gain_high=gain_high, residue_mid=residues[1], out_mid=outputs[1],
+        units_f=len(feedback),
         sigma_unit_f=unit_sigma(feedback, pdk_root), sigma_offset_amp=sigma_amp,
         noise_amp=found["ranoise"]["out_rms_mv"] * 1e-3,
         units2=units2, sigma_unit2=unit_sigma(sizes2, pdk_root),
@@ -187,8 +189,9 @@ def main():
     print(f"weight_msb = {params.weight1['4']:.6g}")
     print(f"top_sampled_share = {sum(params.weight1.values()):.6g}")
     print(f"c_top_ff = {params.c_top * 1e15:.6g}")
-    print(f"residue_gain = {params.gain * sum(params.weight1.values()):.6g}")
-    print(f"out_zero_mv = {(params.out_zero - 0.75 * params.vref) * 1e3:.6g}")
+    print(f"residue_gain_low = {params.gain_low * sum(params.weight1.values()):.6g}")
+    print(f"residue_gain_high = {params.gain_high * sum(params.weight1.values()):.6g}")
+    print(f"out_zero_mv = {(params.out_mid - 0.75 * params.vref) * 1e3:.6g}")
     print(f"comp1_offset_mv = {params.offset1 * 1e3:.6g}")
     print(f"stage2_offset_mv = {params.offset2 * 1e3:.6g}")
     print(f"comp1_sigma_mv = {params.sigma_offset1 * 1e3:.6g}")

@@ -23,7 +23,7 @@ def ideal(share=0.9):
         units1={"4": (16, 1), "3": (8, 1), "2": (4, 1), "1": (2, 1), "0": (1, 1),
                 "a": (1, 2), "b": (1, 2)},
         sigma_unit1=0.0, offset1=0.0, sigma_offset1=0.0, noise1=0.0,
-        gain=8 / share, out_zero=0.75, units_f=4, sigma_unit_f=0.0,
+        gain_low=8 / share, gain_high=8 / share, residue_mid=0.0, out_mid=0.75, units_f=4, sigma_unit_f=0.0,
         sigma_offset_amp=0.0, noise_amp=0.0,
         units2={"f": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "d": 1},
         sigma_unit2=0.0, offset2=0.0, sigma_offset2=0.0, noise2=0.0)
@@ -118,6 +118,16 @@ class Equations(unittest.TestCase):
         x = np.array([0.3001, 0.6001])
         codes = model.convert(x, params, model.nominal(params))
         self.assertEqual(list(codes), [int(v * 1024) + 2 for v in x])
+
+    def test_gain_error_at_one_end_moves_that_end_only(self):
+        # 2 % less gain on one side of the middle point moves a residue of
+        # 15.9 codes on that side by 0.32 codes and leaves the other side alone.
+        x = np.array([367.1, 336.8]) * LSB
+        self.assertEqual(list(model.convert(x, ideal(), model.nominal(ideal()))), [367, 336])
+        params = replace(ideal(), gain_high=ideal().gain_high * 0.98)
+        self.assertEqual(list(model.convert(x, params, model.nominal(params))), [366, 336])
+        params = replace(ideal(), gain_low=ideal().gain_low * 0.98)
+        self.assertEqual(list(model.convert(x, params, model.nominal(params))), [367, 337])
 
     def test_short_msb_group_lowers_sndr(self):
         params = ideal()
