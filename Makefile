@@ -11,7 +11,7 @@ CONFIG  := signoff/colsar.toml
 COSIM   := build/cosim/colsar_cosim.so
 RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
-LAYOUT  := build/layout/resamp.gds
+LAYOUT  := build/layout/resamp.gds build/layout/comp1.gds
 
 .PHONY: all cosim layout layout-plot flow test logic conv8 signoff ron mismatch crossings comp-check plots clean
 
@@ -31,16 +31,17 @@ $(COSIM): $(RTL)
 	printf '%s\n' '/* Generated code: do not edit. */' 'VL_DATA(,ctl_a,29,0)' 'VL_DATA(,ctl_b,28,0)' \
 	    | cmp - build/cosim/colsar_cosim_obj_dir/outputs.h
 
-# ---------------------------------------------------------------- drawn residue amplifier
+# ---------------------------------------------------------------- drawn blocks
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/resamp.py
-	$(PYTHON_EXE) layout/resamp.py
+build/layout/%.gds: layout/%.py
+	$(PYTHON_EXE) $<
 
-# doc/plots/resamp_layout.png is committed; remake it after a layout change.
+# doc/plots/*_layout.png are committed; remake them after a layout change.
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) doc/plots/resamp_layout.py
+	$(PYTHON_EXE) doc/plots/comp1_layout.py
 
 # ---------------------------------------------------------------- sequencer through ORFS
 
