@@ -315,12 +315,14 @@ latch = [island(AXIS - 2.54, Y_N, 2, 0.3, ["dp", "lp", "dp"], ["ln", "ln"], {"ln
 
 # isolation inverters, NAND latch
 side_n = [island(4.6, Y_N, 0.42, 0.15, ["sp", "vss", "bp"], ["bp", "lp"], {"bp": "bot", "lp": "top"},
-                 {"sp": "s.sp", "vss": "s.vss", "bp": "s.bp", "lp": "l.l1"}, [("bp", ("sd", 2)), ("lp", "right")]),
+                 {"sp": "s.sp", "vss": "s.vss", "bp": "s.bp", "lp": "l.l1"},
+                 [("bp", ("sd", 2)), ("lp", "right")]),
           island(1.6, Y_N, 1, 0.15, ["outp", "np", "vss"], ["sp", "outn"], {"sp": "top", "outn": "bot"},
                  {"outp": "s.outp", "vss": "s.vss", "sp": "s.sp", "outn": "s.outn"},
                  [("sp", "left"), ("outn", ("sd", 1))])]
 side_p = [island(5.58, Y_SIDE_P, 0.84, 0.25, ["bp", "vdd", "sp"], ["lp", "bp"], {"lp": "bot", "bp": "top"},
-                 {"bp": "s.bp", "vdd": "vdd", "sp": "s.sp", "lp": "l.l1"}, [("lp", "right"), ("bp", ("sd", 0))]),
+                 {"bp": "s.bp", "vdd": "vdd", "sp": "s.sp", "lp": "l.l1"},
+                 [("lp", "right"), ("bp", ("sd", 0))]),
           island(1.6, Y_SIDE_P, 1, 0.25, ["outp", "vdd", "outp"], ["sp", "outn"], {"sp": "bot", "outn": "top"},
                  {"outp": "s.outp", "vdd": "vdd", "sp": "s.sp", "outn": "s.outn"},
                  [("sp", "left"), ("outn", "right")])]
@@ -348,6 +350,7 @@ for layer, box, net in shapes[half:]:
                    MIRRORED.get(net, net)))
 for layer, text, x, y in list(labels):
     labels.append((layer, MIRRORED.get(text, text), 2 * AXIS - x, y))
+
 # straps drawn on the p side reach the n side's part of their track
 for name in shared:
     if ".r" not in name:
@@ -418,7 +421,8 @@ rect("nsdm", pair_dummy["x"] - 0.125, Y_PAIR - 0.125, 2 * AXIS - pair_dummy["x"]
 # ---------------------------------------------------------------- tracks, rails and ports
 
 cell_w = 2 * AXIS
-rails = [rail("vss", Y_VSS, "vss", "psdm", EDGE, cell_w - EDGE), rail("vdd", Y_VDD, "vdd", "nsdm", EDGE, cell_w - EDGE)]
+rails = [rail("vss", Y_VSS, "vss", "psdm", EDGE, cell_w - EDGE),
+         rail("vdd", Y_VDD, "vdd", "nsdm", EDGE, cell_w - EDGE)]
 rect("nwell", EDGE - 0.3, Y_WELL[0], cell_w - EDGE + 0.3, Y_WELL[1])
 for name in ("vss", "clk", "tail", "clk.top", "vdd"):
     draw_track(name)
