@@ -62,7 +62,7 @@ conv8: cosim layout
 	$(SIGNOFF) sim $(CONFIG) conv8 --corner tt
 
 signoff: cosim layout
-	for config in $(CONFIG) signoff/resamp.toml; do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+	for config in $(CONFIG) signoff/resamp.toml signoff/comp1.toml; do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 # Recorded design sweeps, outside CI
 ron:
