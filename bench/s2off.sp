@@ -7,11 +7,14 @@
 .include ../spice/comp2.sp
 
 .param vamp = 0.75
+.param b5 = 0  b4 = 0  b3 = 0  b2 = 0  b1 = 0  b0 = 1
 
-* The first stage-2 decision (trial 100000, window level 0.75 vref) with the
-* sequencer's edges: top switch opens, sampling gates open half a clock later,
-* the fixed units and the trial code close on the next edge, and the strobe
-* takes the low half of the next clock.
+* One stage-2 decision at a trial code with the sequencer's edges: top
+* switch opens, sampling gates open half a clock later, the fixed units and
+* the trial code close on the next edge, and the strobe takes the low half
+* of the next clock. The trip point is searched at the lowest and the
+* highest trial code, where the fewest and the most units reach vref through
+* the PMOS switches.
 .param tedge  = 100p
 .param thalf  = 31.25n
 .param topen  = 150n
@@ -42,12 +45,18 @@ ramp     amp_src   amp     1k
 vsmp     smp2      0       pwl(0 {vdd} {tgate} {vdd} {tgate+tedge} 0)
 vtsw     tsw2      0       pwl(0 {vdd} {topen} {vdd} {topen+tedge} 0)
 vfix     fix2      0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vdp5     dp2_5     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vdn4     dn2_4     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vdn3     dn2_3     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vdn2     dn2_2     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vdn1     dn2_1     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
-vdn0     dn2_0     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd})
+vdp5     dp2_5     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b5})
+vdp4     dp2_4     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b4})
+vdp3     dp2_3     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b3})
+vdp2     dp2_2     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b2})
+vdp1     dp2_1     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b1})
+vdp0     dp2_0     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*b0})
+vdn5     dn2_5     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b5)})
+vdn4     dn2_4     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b4)})
+vdn3     dn2_3     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b3)})
+vdn2     dn2_2     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b2)})
+vdn1     dn2_1     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b1)})
+vdn0     dn2_0     0       pwl(0 0 {tcode} 0 {tcode+tedge} {vdd*(1-b0)})
 vclk     c2clk     0       pwl(0 0 {tstrb} 0 {tstrb+tedge} {vdd}
 +                              {tstrb+thalf} {vdd} {tstrb+thalf+tedge} 0)
 
@@ -61,13 +70,13 @@ xd_fixp   fix2  vss vss vddd vddd fix2_pb  sky130_fd_sc_hd__inv_2
 xd_fixn   fix2  vss vss vddd vddd fix2_n   sky130_fd_sc_hd__buf_1
 
 xd_dp25   dp2_5 vss vss vddd vddd dpb2_5   sky130_fd_sc_hd__inv_1
-xd_dp24   vss   vss vss vddd vddd dpb2_4   sky130_fd_sc_hd__inv_1
-xd_dp23   vss   vss vss vddd vddd dpb2_3   sky130_fd_sc_hd__inv_1
-xd_dp22   vss   vss vss vddd vddd dpb2_2   sky130_fd_sc_hd__inv_1
-xd_dp21   vss   vss vss vddd vddd dpb2_1   sky130_fd_sc_hd__inv_1
-xd_dp20   vss   vss vss vddd vddd dpb2_0   sky130_fd_sc_hd__inv_1
+xd_dp24   dp2_4 vss vss vddd vddd dpb2_4   sky130_fd_sc_hd__inv_1
+xd_dp23   dp2_3 vss vss vddd vddd dpb2_3   sky130_fd_sc_hd__inv_1
+xd_dp22   dp2_2 vss vss vddd vddd dpb2_2   sky130_fd_sc_hd__inv_1
+xd_dp21   dp2_1 vss vss vddd vddd dpb2_1   sky130_fd_sc_hd__inv_1
+xd_dp20   dp2_0 vss vss vddd vddd dpb2_0   sky130_fd_sc_hd__inv_1
 
-xd_dn25   vss   vss vss vddd vddd dn2_g5   sky130_fd_sc_hd__buf_1
+xd_dn25   dn2_5 vss vss vddd vddd dn2_g5   sky130_fd_sc_hd__buf_1
 xd_dn24   dn2_4 vss vss vddd vddd dn2_g4   sky130_fd_sc_hd__buf_1
 xd_dn23   dn2_3 vss vss vddd vddd dn2_g3   sky130_fd_sc_hd__buf_1
 xd_dn22   dn2_2 vss vss vddd vddd dn2_g2   sky130_fd_sc_hd__buf_1
@@ -92,87 +101,111 @@ xld_p    c2_p  vss vss vddd vddd c2       sky130_fd_sc_hd__buf_1
 * ---------------------------------------------------------------- search
 * Each trial is a fresh transient with one strobe, as in c1off. The trip point
 * is the amplifier output at which comparator 2 changes its decision, and the
-* offset is its distance from 0.75 vref, the ideal level of trial 100000.
-* Eleven halvings of the 40 mV range leave 20 uV. The 200 ps maximum step
+* offset is its distance from the ideal level of the trial, (64 + trial)/128
+* of vref. Twelve halvings of the 60 mV range leave 15 uV. The 200 ps maximum step
 * moves the offset by at most 40 uV from 50 ps (design notes, section 2.6).
 
 .control
   setplot const
   let tdecide = 305.75n
-  let lo_v  = 0.73
-  let hi_v  = 0.77
-  let bad   = 0
-  let vref_m = 0
-  let k     = 0
-  while k < 13
+  let ncode   = 0
+  while ncode < 2
 
-    * next trial
-    if k eq 0
-      let trial = lo_v
+    * trial 000001 (level 65/128), then trial 111111 (level 127/128)
+    if ncode eq 0
+      alterparam b5 = 0
+      alterparam b4 = 0
+      alterparam b3 = 0
+      alterparam b2 = 0
+      alterparam b1 = 0
+      let level = 65/128
     else
-      if k eq 1
-        let trial = hi_v
+      alterparam b5 = 1
+      alterparam b4 = 1
+      alterparam b3 = 1
+      alterparam b2 = 1
+      alterparam b1 = 1
+      let level = 127/128
+    end
+    let lo_v   = level - 0.03
+    let hi_v   = level + 0.03
+    let bad    = 0
+    let vref_m = 0
+    let k      = 0
+    while k < 14
+
+      * next trial
+      if k eq 0
+        let trial = lo_v
       else
-        let trial = (lo_v + hi_v) / 2
+        if k eq 1
+          let trial = hi_v
+        else
+          let trial = (lo_v + hi_v) / 2
+        end
       end
-    end
-    alterparam vamp = $&trial
-    reset
-    run
+      alterparam vamp = $&trial
+      reset
+      run
 
-    * read the trial
-    let ovec = v(c2_p) - v(c2_n)
-    let vout = 0
-    let vsup = 0
-    let vrf  = 0
-    meas tran vout find ovec    at=$&tdecide > /dev/null
-    meas tran vsup find v(vdda) at=$&tdecide > /dev/null
-    meas tran vrf  find v(vref) at=$&tdecide > /dev/null
-    set vout_s = $&vout
-    set vsup_s = $&vsup
-    set vrf_s  = $&vrf
-    setplot const
-    destroy all
-    let vout = $vout_s
-    let vsup = $vsup_s
-    let vref_m = $vrf_s
-    echo trial $&trial decision $&vout supply $&vsup
+      * read the trial
+      let ovec = v(c2_p) - v(c2_n)
+      let vout = 0
+      let vsup = 0
+      let vrf  = 0
+      meas tran vout find ovec    at=$&tdecide > /dev/null
+      meas tran vsup find v(vdda) at=$&tdecide > /dev/null
+      meas tran vrf  find v(vref) at=$&tdecide > /dev/null
+      set vout_s = $&vout
+      set vsup_s = $&vsup
+      set vrf_s  = $&vrf
+      setplot const
+      destroy all
+      let vout = $vout_s
+      let vsup = $vsup_s
+      let vref_m = $vrf_s
 
-    * checks
-    if vsup lt 1
-      let bad = 1
-    end
-    if abs(vout) lt vsup/2
-      let bad = 1
-    end
-
-    * bracket, trial level above the input while the input is low
-    if k eq 0
-      if vout lt 0
+      * checks
+      if vsup lt 1
         let bad = 1
       end
-    else
-      if k eq 1
-        if vout gt 0
+      if abs(vout) lt vsup/2
+        let bad = 1
+      end
+
+      * bracket, trial level above the input while the input is low
+      if k eq 0
+        if vout lt 0
           let bad = 1
         end
       else
-        if vout gt 0
-          let lo_v = trial
+        if k eq 1
+          if vout gt 0
+            let bad = 1
+          end
         else
-          let hi_v = trial
+          if vout gt 0
+            let lo_v = trial
+          else
+            let hi_v = trial
+          end
         end
       end
+      let k = k + 1
     end
-    let k = k + 1
-  end
 
-  * result
-  let offset = ((lo_v + hi_v) / 2 - 0.75 * vref_m) * 1e3
-  if bad eq 0
-    echo offset_mv = $&offset
-  else
-    echo search failed, no offset printed
+    * result
+    let offset = ((lo_v + hi_v) / 2 - level * vref_m) * 1e3
+    if bad eq 0
+      if ncode eq 0
+        echo offset_low_mv = $&offset
+      else
+        echo offset_high_mv = $&offset
+      end
+    else
+      echo search $&ncode failed, no offset printed
+    end
+    let ncode = ncode + 1
   end
 .endc
 

@@ -53,7 +53,8 @@ class Parameters:
     # stage 2
     units2: dict                      # group -> units ("f" fixed, "5".."0", "d" dummy)
     sigma_unit2: float
-    offset2: float                    # trip point minus ideal level, at the amplifier output
+    offset2: float                    # trip point minus ideal level at trial 000001, at the output
+    offset2_slope: float              # change of that offset per trial code, through trial 111111
     sigma_offset2: float
     noise2: float
 
@@ -155,11 +156,15 @@ def convert(x, params, inst, rng=None):
     gain = np.where(residue < 0, inst.gain_low, inst.gain_high)
     out = inst.out_mid + gain * residue + noise(params.noise_amp)
 
-    # stage 2: window level of trial c against the sampled output; c2 high clears the bit
+    # stage 2: window level of trial c against the sampled output; c2 high clears
+    # the bit. Comparator 2's kickback leaves a trip offset that moves with the
+    # number of units on the PMOS reference switches, so it is taken as a line
+    # through the two ends of the trial codes.
     code2 = np.zeros(x.shape, dtype=int)
     for bit in reversed(range(BITS2)):
         trial = code2 | (1 << bit)
-        above = inst.level2[trial] + inst.offset2 - out - noise(params.noise2) > 0
+        offset = inst.offset2 + params.offset2_slope * (trial - 1)
+        above = inst.level2[trial] + offset - out - noise(params.noise2) > 0
         code2 = np.where(above, code2, trial)
 
     # correction with one redundant bit, saturated

@@ -38,7 +38,7 @@ def simulate(env, folder):
     runs = {
         "c1caps":  ["weight_4", "weight_3", "weight_2", "weight_1", "weight_0",
                     "weight_a", "weight_b", "ctop_ff"],
-        "s2off":   ["offset_mv"],
+        "s2off":   ["offset_low_mv", "offset_high_mv"],
         "rastep":  ["fin_1", "fin_2", "fin_3", "vref_m", "err_mv"],
         "c1off":   ["offset_mv", "offset_low_mv"],
         "c1noise": ["vn_rms_mv"],
@@ -122,7 +122,9 @@ def parameters(found, netlist, temp_c, pdk_root):
         sigma_unit_f=unit_sigma(feedback, pdk_root), sigma_offset_amp=sigma_amp,
         noise_amp=found["ranoise"]["out_rms_mv"] * 1e-3,
         units2=units2, sigma_unit2=unit_sigma(sizes2, pdk_root),
-        offset2=found["s2off"]["offset_mv"] * 1e-3, sigma_offset2=sigma2,
+        offset2=found["s2off"]["offset_low_mv"] * 1e-3,
+        offset2_slope=(found["s2off"]["offset_high_mv"] - found["s2off"]["offset_low_mv"]) * 1e-3 / 62,
+        sigma_offset2=sigma2,
         # comparator 2 shares comparator 1's core at half the pair area
         noise2=noise1 * math.sqrt(area1 / area2))
 
@@ -193,7 +195,8 @@ def main():
     print(f"residue_gain_high = {params.gain_high * sum(params.weight1.values()):.6g}")
     print(f"out_zero_mv = {(params.out_mid - 0.75 * params.vref) * 1e3:.6g}")
     print(f"comp1_offset_mv = {params.offset1 * 1e3:.6g}")
-    print(f"stage2_offset_mv = {params.offset2 * 1e3:.6g}")
+    print(f"stage2_offset_low_mv = {params.offset2 * 1e3:.6g}")
+    print(f"stage2_offset_high_mv = {(params.offset2 + 62 * params.offset2_slope) * 1e3:.6g}")
     print(f"comp1_sigma_mv = {params.sigma_offset1 * 1e3:.6g}")
     print(f"comp1_noise_mv = {params.noise1 * 1e3:.6g}")
     print(f"amp_noise_mv = {params.noise_amp * 1e3:.6g}")

@@ -183,18 +183,22 @@ xwp   well smp_b  vin2 well  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.12
 
 * ------------------------------------------------------------ reference switches
 * PMOS to vref (well on vref), NMOS to vss. The fixed group only goes to
-* vref and the dummy only to vss.
+* vref and the dummy only to vss. Comparator 2's kickback reaches ground
+* through these switches while the held reference side sees its capacitors
+* tied to vss, so a weak PMOS gave a code-dependent offset (design notes,
+* section 4.8). Each PMOS is 0.25 um a unit, which holds the offset within
+* 0.4 mV over the trial codes at every corner.
 
-xrpf  bf   fixpb  vref vref  sky130_fd_pr__pfet_01v8     w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 64 units
-xrp5  b5   dpb5   vref vref  sky130_fd_pr__pfet_01v8     w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 32 units
+xrpf  bf   fixpb  vref vref  sky130_fd_pr__pfet_01v8     w=16.0  l=0.15  ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 64 units, 0.25 um a unit
+xrp5  b5   dpb5   vref vref  sky130_fd_pr__pfet_01v8     w=8.0   l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 32 units, 0.25 um a unit
 xrn5  b5   dn5    vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
-xrp4  b4   dpb4   vref vref  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ 16 units
+xrp4  b4   dpb4   vref vref  sky130_fd_pr__pfet_01v8     w=4.0   l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 16 units, 0.25 um a unit
 xrn4  b4   dn4    vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
-xrp3  b3   dpb3   vref vref  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
+xrp3  b3   dpb3   vref vref  sky130_fd_pr__pfet_01v8     w=2.0   l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 8 units, 0.25 um a unit
 xrn3  b3   dn3    vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
-xrp2  b2   dpb2   vref vref  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
+xrp2  b2   dpb2   vref vref  sky130_fd_pr__pfet_01v8     w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 4 units, 0.25 um a unit
 xrn2  b2   dn2    vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
-xrp1  b1   dpb1   vref vref  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
+xrp1  b1   dpb1   vref vref  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58  $ 2 units, 0.25 um a unit
 xrn1  b1   dn1    vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
 xrp0  b0   dpb0   vref vref  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width
 xrn0  b0   dn0    vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width

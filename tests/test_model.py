@@ -26,7 +26,7 @@ def ideal(share=0.9):
         gain_low=8 / share, gain_high=8 / share, residue_mid=0.0, out_mid=0.75, units_f=4, sigma_unit_f=0.0,
         sigma_offset_amp=0.0, noise_amp=0.0,
         units2={"f": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "d": 1},
-        sigma_unit2=0.0, offset2=0.0, sigma_offset2=0.0, noise2=0.0)
+        sigma_unit2=0.0, offset2=0.0, offset2_slope=0.0, sigma_offset2=0.0, noise2=0.0)
 
 
 class Sndr(unittest.TestCase):
@@ -118,6 +118,19 @@ class Equations(unittest.TestCase):
         x = np.array([0.3001, 0.6001])
         codes = model.convert(x, params, model.nominal(params))
         self.assertEqual(list(codes), [int(v * 1024) + 2 for v in x])
+
+    def test_stage2_offset_that_moves_with_the_trial_code(self):
+        # An offset of -1.2 codes at trial 000001 rising to +1.2 codes at 111111
+        # is about -0.6 codes at trials 16 and 17 and +0.6 at trials 47 and 48,
+        # so a half code near each end moves that end's code by one, in
+        # opposite directions; the reversed line moves them the other way.
+        code = 8 * LSB
+        x = np.array([336.5, 367.5]) * LSB
+        self.assertEqual(list(model.convert(x, ideal(), model.nominal(ideal()))), [336, 367])
+        params = replace(ideal(), offset2=-1.2 * code, offset2_slope=2.4 * code / 62)
+        self.assertEqual(list(model.convert(x, params, model.nominal(params))), [337, 366])
+        params = replace(ideal(), offset2=1.2 * code, offset2_slope=-2.4 * code / 62)
+        self.assertEqual(list(model.convert(x, params, model.nominal(params))), [335, 368])
 
     def test_gain_error_at_one_end_moves_that_end_only(self):
         # 2 % less gain on one side of the middle point moves a residue of
