@@ -55,25 +55,38 @@ def inline(path, root, seen=None):
     return lines
 
 
-def compose(deck, title, env):
+def mismatch_header(text, seed):
+    """A corner header with the kit's mismatch switched on and drawn from seed."""
+    if text.count(".param MC_MM_SWITCH=0") != 1 or len(re.findall(r"^\.option seed=\d+", text, re.M)) != 1:
+        raise BlockError("the corner header has no single mismatch switch and seed to set")
+    text = text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+    return re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+
+
+def compose(deck, title, env, header=None):
     """A runnable deck: title, corner header, block netlist, kit cells, body."""
     root = Path.cwd().resolve()
     cells = Path(env["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     seen = {cells.resolve()}
     body = inline(root / deck, root, seen)[1:]
     head = [f"colsar model block run: {title}",
-            f".include {env['SIGNOFF_HEADER']}",
+            f".include {header or env['SIGNOFF_HEADER']}",
             f".include {env['SIGNOFF_NETLIST']}",
             f".include {cells}"]
     return "\n".join(head + body) + "\n"
 
 
-def run_deck(deck, name, folder, env, minutes=20):
-    """Runs one deck in folder/name and returns its log."""
+def run_deck(deck, name, folder, env, minutes=20, seed=None):
+    """Runs one deck in folder/name and returns its log. With seed, the run
+    is one mismatch sample."""
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(SPICEINIT)
-    (work / "run.sp").write_text(compose(deck, name, env))
+    header = None
+    if seed is not None:
+        header = work / "header.spice"
+        header.write_text(mismatch_header(Path(env["SIGNOFF_HEADER"]).read_text(), seed))
+    (work / "run.sp").write_text(compose(deck, name, env, header))
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True,
                               text=True, timeout=60 * minutes)

@@ -15,6 +15,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,9 @@ import numpy as np
 from colsar import blocks, linearity, measure, model
 
 SEEDS = range(1, 21)
+SPREAD_SEEDS = range(1, 9)     # mismatch samples of the offset spreads
+WORKERS = 4                    # block runs at once, one ngspice thread each
+Z_95 = 1.6449
 POINTS = 4096
 CYCLES = 1031                  # prime, so every code is visited
 AMPLITUDE_DBFS = -0.5
@@ -34,33 +38,61 @@ RASTEP_CODE = 16
 # ---------------------------------------------------------------- block runs
 
 def simulate(env, folder):
-    """The figures of every block run, as {deck: {figure: value}}, and the conv8 log."""
+    """The figures of every block run, as {deck: {figure: value}}, the conv8 log,
+    and the offsets of the mismatch samples, as {deck: [{figure: value}]}."""
     runs = {
-        "c1caps":  ["weight_4", "weight_3", "weight_2", "weight_1", "weight_0",
-                    "weight_a", "weight_b", "ctop_ff"],
-        "s2off":   ["offset_low_mv", "offset_high_mv"],
+        "conv8":   None,
         "rastep":  ["fin_1", "fin_2", "fin_3", "vref_m", "err_mv"],
         "c1off":   ["offset_mv", "offset_low_mv"],
+        "s2off":   ["offset_low_mv", "offset_high_mv"],
+        "c1caps":  ["weight_4", "weight_3", "weight_2", "weight_1", "weight_0",
+                    "weight_a", "weight_b", "ctop_ff"],
         "c1noise": ["vn_rms_mv"],
         "ranoise": ["out_rms_mv", "vin_rms_mv"],
-        "conv8":   None,
     }
-    found = {}
-    for name, wanted in runs.items():
+    sampled = {"c1off": ["offset_mv", "offset_low_mv"], "raoffset": ["offset_mv"]}
+    jobs = [(name, name, wanted, None) for name, wanted in runs.items()]
+    jobs += [(deck, f"{deck}_seed{seed}", wanted, seed)
+             for deck, wanted in sampled.items() for seed in SPREAD_SEEDS]
+
+    def one(job):
+        deck, name, wanted, seed = job
         started = time.time()
-        log = blocks.run_deck(f"bench/{name}.sp", name, folder, env)
-        found[name] = log if wanted is None else blocks.figures(log, wanted, name)
+        log = blocks.run_deck(f"bench/{deck}.sp", name, folder, env, seed=seed)
         print(f"block run {name}: {time.time() - started:.0f} s", file=sys.stderr)
-    return found, found.pop("conv8")
+        return log if wanted is None else blocks.figures(log, wanted, name)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(one, jobs))
+    found, samples = {}, {deck: [] for deck in sampled}
+    for (deck, _, _, seed), result in zip(jobs, results):
+        if seed is None:
+            found[deck] = result
+        else:
+            samples[deck].append(result)
+    return found, found.pop("conv8"), samples
 
 
 # ---------------------------------------------------------------- parameters
 
-def offset_sigma(netlist, cell, gate, pdk_root):
-    """Random offset of a differential pair from the kit's Vth coefficient."""
-    area, device = blocks.input_pair(netlist, cell, gate)
-    coefficient = blocks.kit_parameter(f"sw_mm_vth0_{device}", pdk_root)
-    return math.sqrt(2) * coefficient / math.sqrt(area), area
+def pair_area(netlist, cell, gate):
+    """W*L of one side of a comparator's input pair, in um2."""
+    area, _ = blocks.input_pair(netlist, cell, gate)
+    return area
+
+
+def spread(groups):
+    """Upper 95 % confidence bound on the sigma of mismatch samples, pooled
+    about the mean of each group. The chi-square point is the Wilson-Hilferty
+    approximation, so that a short seed run never gives a spread narrower than
+    the devices have."""
+    values = [(value, sum(group) / len(group)) for group in groups for value in group]
+    dof = len(values) - len(groups)
+    if dof < 3:
+        raise blocks.BlockError(f"a spread needs more mismatch samples than {len(values)}")
+    sigma = math.sqrt(sum((value - mean) ** 2 for value, mean in values) / dof)
+    point = dof * (1 - 2 / (9 * dof) - Z_95 * math.sqrt(2 / (9 * dof))) ** 3
+    return sigma * math.sqrt(dof / point)
 
 
 def unit_sigma(sizes, pdk_root):
@@ -72,8 +104,8 @@ def unit_sigma(sizes, pdk_root):
     return blocks.kit_parameter("sw_mm_cmim", pdk_root) / math.sqrt(width * length)
 
 
-def parameters(found, netlist, temp_c, pdk_root):
-    """Model parameters from the block runs and the netlist."""
+def parameters(found, samples, netlist, temp_c, pdk_root):
+    """Model parameters from the block runs, the mismatch samples and the netlist."""
     caps = found["c1caps"]
     weight1 = {g: caps[f"weight_{g}"] for g in model.GROUPS1}
     c_top = caps["ctop_ff"] * 1e-15
@@ -107,9 +139,14 @@ def parameters(found, netlist, temp_c, pdk_root):
     gain_low = (outputs[1] - outputs[0]) / (residues[1] - residues[0])
     gain_high = (outputs[2] - outputs[1]) / (residues[2] - residues[1])
 
-    sigma1, area1 = offset_sigma(netlist, "comp1", "inp", pdk_root)
-    sigma2, area2 = offset_sigma(netlist, "comp2", "inp", pdk_root)
-    sigma_amp, _ = offset_sigma(netlist, "resamp", "sum", pdk_root)
+    # offset spreads from every device of the blocks, through the mismatch
+    # samples; comparator 2 shares comparator 1's core at its own pair area
+    sigma1 = spread([[run[name] * 1e-3 for run in samples["c1off"]]
+                     for name in ("offset_mv", "offset_low_mv")])
+    sigma_amp = spread([[run["offset_mv"] * 1e-3 for run in samples["raoffset"]]])
+    area1 = pair_area(netlist, "comp1", "inp")
+    area2 = pair_area(netlist, "comp2", "inp")
+    sigma2 = sigma1 * math.sqrt(area1 / area2)
     noise1 = found["c1noise"]["vn_rms_mv"] * 1e-3
     offset1 = (found["c1off"]["offset_mv"] + found["c1off"]["offset_low_mv"]) / 2 * 1e-3
 
@@ -178,8 +215,8 @@ def main():
     env.setdefault("PDK_ROOT", "/opt/pdk")
     folder = Path(env["SIGNOFF_DIR"]) / "blocks"
     try:
-        found, conv8 = simulate(env, folder)
-        params = parameters(found, env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]),
+        found, conv8, samples = simulate(env, folder)
+        params = parameters(found, samples, env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]),
                             env["PDK_ROOT"])
         results = [(seed, *seed_figures(params, seed)) for seed in SEEDS]
         agree, inputs, modelled, transistor = agreement(params, conv8)
@@ -198,6 +235,8 @@ def main():
     print(f"stage2_offset_low_mv = {params.offset2 * 1e3:.6g}")
     print(f"stage2_offset_high_mv = {(params.offset2 + 62 * params.offset2_slope) * 1e3:.6g}")
     print(f"comp1_sigma_mv = {params.sigma_offset1 * 1e3:.6g}")
+    print(f"comp2_sigma_mv = {params.sigma_offset2 * 1e3:.6g}")
+    print(f"amp_offset_sigma_mv = {params.sigma_offset_amp * 1e3:.6g}")
     print(f"comp1_noise_mv = {params.noise1 * 1e3:.6g}")
     print(f"amp_noise_mv = {params.noise_amp * 1e3:.6g}")
     print(f"comp2_noise_mv = {params.noise2 * 1e3:.6g}")

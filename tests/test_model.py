@@ -2,6 +2,7 @@
 # test_model.py  --  model equations and its measurement code
 # -----------------------------------------------------------------------------
 
+import math
 import unittest
 from dataclasses import replace
 from pathlib import Path
@@ -150,6 +151,39 @@ class Equations(unittest.TestCase):
         bad = measure.sndr_db(model.convert(x, short, model.nominal(short)), 1031)
         self.assertGreater(good, 61)
         self.assertLess(bad, 50)
+
+
+class Spreads(unittest.TestCase):
+
+    def test_bound_over_a_known_sample(self):
+        # 16 values of +-1 about two group means: sample sigma sqrt(16/14), and
+        # the 5 % chi-square point of 14 degrees of freedom is 6.571.
+        groups = [[5 + (-1) ** i for i in range(8)], [-3 + (-1) ** i for i in range(8)]]
+        expected = math.sqrt(16 / 14) * math.sqrt(14 / 6.571)
+        self.assertAlmostEqual(modelbench.spread(groups), expected, delta=0.002 * expected)
+
+    def test_group_means_are_removed(self):
+        values = [0.3, -0.2, 0.1, -0.4, 0.25, 0.05, -0.1, 0.0]
+        one = modelbench.spread([values])
+        shifted = modelbench.spread([values, [v + 7 for v in values]])
+        self.assertGreater(one, 0)
+        self.assertGreater(one, shifted)
+        self.assertAlmostEqual(modelbench.spread([[v * 3 for v in values]]), 3 * one, places=12)
+
+    def test_too_few_samples_refused(self):
+        with self.assertRaises(blocks.BlockError):
+            modelbench.spread([[1.0, 2.0], [3.0, 4.0]])
+
+    def test_mismatch_header(self):
+        header = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 rshunt=1e12\n.temp 27\n"
+        text = blocks.mismatch_header(header, 7)
+        self.assertIn(".param MC_MM_SWITCH=1\n", text)
+        self.assertIn(".option seed=7 rshunt=1e12\n", text)
+        self.assertIn(".param MC_PR_SWITCH=0\n", text)
+        with self.assertRaises(blocks.BlockError):
+            blocks.mismatch_header(header.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), 7)
+        with self.assertRaises(blocks.BlockError):
+            blocks.mismatch_header(header.replace(".option seed=1 ", ".option "), 7)
 
 
 class BlockLogs(unittest.TestCase):
