@@ -267,6 +267,90 @@ between the PMOS extremes (38 and 8.6 kOhm a unit), which leaves offsets of
 about equal size and opposite sign at ss_cold and ff_hot, and splitting C_h
 between the two types halves what is left.
 
+4.8 Comparator 2 offset that moved with the trial code
+------------------------------------------------------
+
+At ss_cold, after one settled frame, 48.25 LSB converted to a higher code
+than 48.5 LSB. The levels48 bench forces each of the two stage-1 decisions
+around the level in turn and steps the input in eighths of an LSB, and it
+read a gap of +0.50 LSB between the two stage-2 paths at ss_cold: the lower
+path (D1 = 0, D2 near 48) read high against the upper one (D1 = 1, D2 near
+16). A scratch run of the same deck at 48.0 LSB, with the waveforms kept,
+showed where it came from. The amplifier output was sampled 248.6 mV apart
+on the two paths instead of 250 mV, which is the amplifier's gain error and
+makes the lower path read 0.18 codes low. Comparator 2, however, tripped
+with the CDAC2 top plate 7.3 mV above vcm at the bit-4 decision of the upper
+path and 12.3 mV above it at the bit-0 decision of the lower path, 0.68
+codes apart. As the strobe rises, the kickback pulls both comparator inputs
+down. The held reference, on capacitors tied to vss, fell about 10 mV. The
+top plate fell about 25 mV, because the bottom plates on the PMOS reference
+switches (2 um for 64 units, with 1.0 V of gate drive from vref) followed
+it down by 20 mV, while those on the NMOS switches held within 2 mV. The
+more units a trial code puts on vref, the larger the difference. s2off,
+extended to other trial codes, gave these trip offsets at the amplifier
+output (scratch runs of the s2off deck on the schematic CDAC2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS switch width
+     - Corner
+     - 000001
+     - 010000
+     - 100000
+     - 110001
+   * - as drawn before (2 um for 64 units)
+     - tt
+     - -6.58 mV
+     - -7.78 mV
+     - -9.07 mV
+     - -10.27 mV
+   * -
+     - ss_cold
+     - -7.34 mV
+     - -9.45 mV
+     - -11.94 mV
+     - -14.96 mV
+   * -
+     - ff_hot
+     - -6.90 mV
+     - -7.75 mV
+     - -8.63 mV
+     - -9.39 mV
+   * - 0.125 um a unit
+     - ss_cold
+     - -3.18 mV
+     - -3.62 mV
+     - -4.06 mV
+     - -4.47 mV
+   * - 0.25 um a unit
+     - tt
+     - -2.18 mV
+     - -2.21 mV
+     - -2.09 mV
+     - -2.15 mV
+   * -
+     - ss_cold
+     - -1.95 mV
+     - -2.12 mV
+     - -2.18 mV
+     - -2.36 mV
+   * -
+     - ff_hot
+     - -3.12 mV
+     - -3.15 mV
+     - -2.92 mV
+     - -2.94 mV
+
+Fix: every CDAC2 PMOS to vref is 0.25 um a unit (16 um for the fixed
+group, 8 um for bit 5), which holds the offset within 0.4 mV over the
+trial codes at every corner and also takes the stage-2 offset from about
+-12 mV to about -2 mV. The drivers were left as they were. s2off now
+searches trial codes 000001 and 111111, and the model takes comparator 2's
+offset as the line through the two, so that a code-dependent offset reaches
+its DNL. levels48 at ss_cold then read a gap of -0.125 LSB, one step of its
+sweep, the sign of the amplifier's gain error.
+
 5. Residue amplifier
 ====================
 

@@ -76,7 +76,8 @@ The table gives each failing case, its severity, the fix and its coverage.
        at vdda, and the reset switch is an LVT NMOS. Every group is sized
        at ss_cold.
      - dc_linearity and wake_conversion at ss_cold; the on-resistance sweep
-       is the make target ``ron``
+       is the bench ron in colsar.toml, which no row reads, so ``signoff
+       run`` skips it and ``make ron`` runs it at ss_cold
    * - R5
      - CDAC2 held its previous code until amplification, so connecting it
        moved the amplifier output by up to 0.3 V before a step, and the
@@ -95,8 +96,8 @@ The table gives each failing case, its severity, the fix and its coverage.
        high. The wake count starts from the synchronised release and runs
        beside the flush. A pipeline-valid bit gates dvalid.
      - wake_conversion and pd_entry_last_code (wake, eight cycles released
-       at different delays and phases); the logic bench is not built yet
-       (signoff/pending)
+       at different delays and phases); logic_bench (the sequencer bench's
+       power-down cases)
    * - R7
      - Half-units drawn at half the area were 0.510 of a unit at cap high,
        so 0 V sat below the CDAC2 window at ss_cold.
@@ -121,8 +122,8 @@ The table gives each failing case, its severity, the fix and its coverage.
      - The valid bit is cleared only by its own dvalid strobe at k = 7 and
        by reset. pd_ana no longer touches it.
      - pd_entry_last_code (wake: every frame ends in power-down, and its
-       code must come with dvalid); the logic-bench case is not built yet
-       (signoff/pending)
+       code must come with dvalid); logic_bench (pd raised in the last frame
+       of a line)
    * - S2
      - With the VIN gate's n-well tied to the input, VIN = 0.1 V and a
        group switched to VREF forward-bias the PMOS drain junction by
@@ -147,7 +148,7 @@ The table gives each failing case, its severity, the fix and its coverage.
        own group's reference switch, and the reference switches are sized
        for one resistance a unit. c1off drives comparator 1 from the real
        CDAC1 with its drivers.
-     - comp1_offset (c1off at trial code 28, 40 seeds at ss_cold), the
+     - comp1_offset (c1off at trial code 31, 40 seeds at ss_cold), the
        project rows comparator1_offset_low (trial code 1) and
        comparator1_offset_gate (6 mV)
    * - L2
