@@ -5,11 +5,13 @@
 that give the model its parameters, the transistor converter on the eight
 conv8 inputs, and then the model over 20 fixed mismatch seeds.
 
-    python3 -m colsar.modelbench
+    python3 -m colsar.modelbench [--stage1]
 
 It prints sndr_db and dnl_lsb once for each seed, agree_lsb, and the
 parameters as figures, and leaves model_records.txt in $SIGNOFF_DIR for the
-datasheet's plots. Noise figures are estimates from .noise."""
+datasheet's plots. Noise figures are estimates from .noise. With --stage1 it
+simulates CDAC1 alone and prints the SNDR of the model with every other
+block ideal, a short run that a CDAC1 fault can be aimed at."""
 
 import math
 import os
@@ -104,12 +106,10 @@ def unit_sigma(sizes, pdk_root):
     return blocks.kit_parameter("sw_mm_cmim", pdk_root) / math.sqrt(width * length)
 
 
-def parameters(found, samples, netlist, temp_c, pdk_root):
-    """Model parameters from the block runs, the mismatch samples and the netlist."""
-    caps = found["c1caps"]
+def stage1(caps, netlist, pdk_root):
+    """(weights, top-plate capacitance, units, unit sigma) of CDAC1 from c1caps and the netlist."""
     weight1 = {g: caps[f"weight_{g}"] for g in model.GROUPS1}
     c_top = caps["ctop_ff"] * 1e-15
-
     mim1 = blocks.mim_groups(netlist, "cdac1")
     units1 = {str(bit): (len(mim1[("top", f"b{bit}")]), 1) for bit in range(model.BITS1)}
     for half in ("a", "b"):
@@ -117,6 +117,27 @@ def parameters(found, samples, netlist, temp_c, pdk_root):
             raise blocks.BlockError(f"half-unit {half} is not two units in series")
         units1[half] = (1, 2)
     sizes1 = [size for (top, _), group in mim1.items() if top in ("top", "ma", "mb") for size in group]
+    return weight1, c_top, units1, unit_sigma(sizes1, pdk_root)
+
+
+def stage1_alone(caps, netlist, temp_c, pdk_root):
+    """Parameters with CDAC1 as simulated and every other block ideal: unit
+    gain error, no offset and no noise but CDAC1's own kT/C."""
+    weight1, c_top, units1, sigma_unit1 = stage1(caps, netlist, pdk_root)
+    sampled = sum(weight1.values())
+    return model.Parameters(
+        vref=1.0, temp_c=temp_c,
+        weight1=weight1, c_top=c_top, units1=units1, sigma_unit1=sigma_unit1,
+        offset1=0.0, sigma_offset1=0.0, noise1=0.0,
+        gain_low=8 / sampled, gain_high=8 / sampled, residue_mid=0.0, out_mid=0.75,
+        units_f=4, sigma_unit_f=0.0, sigma_offset_amp=0.0, noise_amp=0.0,
+        units2={"f": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "d": 1},
+        sigma_unit2=0.0, offset2=0.0, offset2_slope=0.0, sigma_offset2=0.0, noise2=0.0)
+
+
+def parameters(found, samples, netlist, temp_c, pdk_root):
+    """Model parameters from the block runs, the mismatch samples and the netlist."""
+    weight1, c_top, units1, sigma_unit1 = stage1(found["c1caps"], netlist, pdk_root)
 
     mim2 = blocks.mim_groups(netlist, "cdac2")
     units2 = {bottom[1:]: len(group) for (top, bottom), group in mim2.items() if top == "top"}
@@ -152,7 +173,7 @@ def parameters(found, samples, netlist, temp_c, pdk_root):
 
     return model.Parameters(
         vref=vref, temp_c=temp_c,
-        weight1=weight1, c_top=c_top, units1=units1, sigma_unit1=unit_sigma(sizes1, pdk_root),
+        weight1=weight1, c_top=c_top, units1=units1, sigma_unit1=sigma_unit1,
         offset1=offset1, sigma_offset1=sigma1, noise1=noise1,
         gain_low=gain_low, gain_high=gain_high, residue_mid=residues[1], out_mid=outputs[1],
         units_f=len(feedback),
@@ -205,15 +226,42 @@ def write_records(path, best_seed, worst):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main_stage1(env, folder):
+    """SNDR of the model with CDAC1 as simulated and the other blocks ideal."""
+    try:
+        caps = blocks.figures(blocks.run_deck("bench/c1caps.sp", "c1caps", folder, env),
+                              ["weight_4", "weight_3", "weight_2", "weight_1", "weight_0",
+                               "weight_a", "weight_b", "ctop_ff"], "c1caps")
+        params = stage1_alone(caps, env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]), env["PDK_ROOT"])
+        sine = measure.sine_input(POINTS, CYCLES, AMPLITUDE_DBFS, FULL_SCALE)
+        results = []
+        for seed in SEEDS:
+            rng = np.random.default_rng(seed)
+            codes = model.convert(sine, params, model.draw(params, rng), rng)
+            results.append(measure.sndr_db(codes, CYCLES))
+    except (blocks.BlockError, measure.MeasureError, KeyError) as error:
+        print(f"error: model: {error}", file=sys.stderr)
+        return 1
+    print(f"weight_msb = {params.weight1['4']:.6g}")
+    for sndr in results:
+        print(f"sndr_db = {sndr:.6g}")
+    return 0
+
+
+def main(argv):
     needed = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         print(f"error: model: {', '.join(missing)} not set; run under signoff", file=sys.stderr)
         return 2
+    if argv[1:] not in ([], ["--stage1"]):
+        print("usage: python3 -m colsar.modelbench [--stage1]", file=sys.stderr)
+        return 2
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
     folder = Path(env["SIGNOFF_DIR"]) / "blocks"
+    if argv[1:] == ["--stage1"]:
+        return main_stage1(env, folder)
     try:
         found, conv8, samples = simulate(env, folder)
         params = parameters(found, samples, env["SIGNOFF_NETLIST"], float(env["SIGNOFF_TEMP"]),
@@ -259,4 +307,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
