@@ -26,21 +26,23 @@ OUT = "build/layout/resamp.gds"
 PAIR = "AA BB BB AA AA BB BB AA"
 
 # bias mirror, 4/2, gate nbias, source vss: T xtail, D xdio, P xbp_src
-NBIAS = "PTTDDTTDDTT"
+NBIAS = "PTTTTDDTTT"
 
-# PMOS sources, 4/2, gate pbias, source vdd: M xsrcm, O xsrco, P xbp_dio, N xbn_src
-SOURCES = "PMMOOOOMMN"
+# PMOS sources, 4/2, gate pbias, source vdd: M xsrcm, O xsrco, P xbp_dio
+SOURCES = "PMMOOOOMM"
 
 # wide-swing mirror, 2/1, gate mirror, source vss: A xsnkm, B xsnko
 MIRROR = "ABBA"
 
-# MIM array, top row first: F C_f (sum over out), S summing-node unit (sum
-# over vss), d dummy (vss over vss)
-CAPS = ["dddddd",
-        "dSSSdd",
-        "dFFFFd",
-        "ddSSSd",
-        "dddddd"]
+# MIM array, top row first: L load (vss over out), F C_f (sum over out), s
+# dummy under a summing-node pad, d dummy (vss over vss)
+LOADS = ["LLLLLL"] * 5
+CAPS = LOADS + ["dddddd",
+                "dsssdd",
+                "dFFFFd",
+                "ddsssd",
+                "dddddd"]
+R0 = len(LOADS)     # first row of the C_f block
 
 # ---------------------------------------------------------------- layers and rules
 
@@ -283,10 +285,10 @@ def to(zone, *nets, **more):
 
 # bias mirror, tail, pin switch
 nbias_nets = shared_nets(NBIAS, {"T": "tail", "D": "nbias", "P": "pbias"}, "vss")
-n2 = [island(0.9, Y_N2, 4, 2, ["vss", "pcasc"], ["nbias"], {"nbias": "top"},
+n2 = [island(0.9, Y_N2, 3, 4, ["vss", "pcasc"], ["nbias"], {"nbias": "top"},
              to("t4", "pcasc", "nbias", vss="bot.vss"), [("nbias", ("sd", 0))]),
-      dummy(4.0, Y_N2, 4, 2, "vss", "bot.vss"),
-      island(7.1, Y_N2, 4, 2, nbias_nets, ["nbias"] * len(NBIAS), {"nbias": "top"},
+      dummy(6.0, Y_N2, 4, 2, "vss", "bot.vss"),
+      island(9.1, Y_N2, 4, 2, nbias_nets, ["nbias"] * len(NBIAS), {"nbias": "top"},
              to("t4", "tail", "nbias", "pbias", vss="bot.vss"), [("nbias", ("sd", 1)), ("nbias", ("sd", 7))]),
       dummy(33.6, Y_N2, 4, 2, "vss", "bot.vss"),
       island(36.84, Y_N2, 3, 0.15, ["nbias", "ibias", "nbias"], ["pd_b", "pd_b"], {"pd_b": "top"},
@@ -309,22 +311,24 @@ n1 = [island(1.2, Y_N1, 3, 1, ["sink_m", "mirror"] * 2 + ["sink_m"], ["ncasc"] *
              [("pd", ("sd", 0)), ("ncasc", ("gate", 1))])]
 
 # PMOS bias branches and clamps
-b = [island(11.0, Y_B, 2.5, 0.5, ["pmid", "pbias"], ["pcasc"], {"pcasc": "bot"},
+b = [island(5.0, Y_B, 2.5, 4, ["vdd", "nmid"], ["pbias"], {"pbias": "bot"},
+            to("t3", "pbias", nmid="t2.nmid", vdd="t2.vdd"), [("pbias", ("gate", 0))]),
+     island(11.0, Y_B, 2.5, 0.5, ["pmid", "pbias"], ["pcasc"], {"pcasc": "bot"},
             to("t3", "pbias", "pcasc", pmid="t2.pmid"), [("pcasc", ("gate", 0))]),
      island(15.7, Y_B, 2.5, 0.5, ["nmid", "ncasc"], ["pcasc"], {"pcasc": "bot"},
             to("t3", "ncasc", "pcasc", nmid="t2.nmid"), [("pcasc", ("gate", 0))]),
-     island(19.0, Y_B, 1.5, 4, ["vdd", "pcasc"], ["pcasc"], {"pcasc": "bot"},
+     island(19.0, Y_B, 1, 4, ["vdd", "pcasc"], ["pcasc"], {"pcasc": "bot"},
             to("t3", "pcasc", vdd="t2.vdd"), [("pcasc", ("gate", 0))]),
      island(24.6, Y_B, 0.42, 0.15, ["pbias", "vdd", "pcasc"], ["pd_b", "pd_b"], {"pd_b": "bot"},
             to("t3", "pbias", "pcasc", "pd_b", vdd="t2.vdd"), [("pd_b", "right")])]
 
 # PMOS sources and cascodes
-source_nets = shared_nets(SOURCES, {"M": "fold_m", "O": "fold_o", "P": "pmid", "N": "nmid"}, "vdd")
+source_nets = shared_nets(SOURCES, {"M": "fold_m", "O": "fold_o", "P": "pmid"}, "vdd")
 s = [island(0.9, Y_S, 4, 0.5, ["fold_m", "mirror", "fold_m"], ["pcasc"] * 2, {"pcasc": "bot"},
             to("t2", "mirror", "pcasc", fold_m="t1.fold_m"), [("pcasc", ("sd", 0))]),
      dummy(3.3, Y_S, 4, 2, "vdd", "t2.vdd"),
      island(6.4, Y_S, 4, 2, source_nets, ["pbias"] * len(SOURCES), {"pbias": "bot"},
-            to("t2", "pmid", "nmid", "pbias", vdd="t2.vdd", fold_m="t1.fold_m", fold_o="t1.fold_o"),
+            to("t2", "pmid", "pbias", vdd="t2.vdd", fold_m="t1.fold_m", fold_o="t1.fold_o"),
             [("pbias", ("sd", 2))]),
      dummy(30.56, Y_S, 4, 2, "vdd", "t2.vdd"),
      island(33.66, Y_S, 4, 0.5, ["fold_o", "out", "fold_o"], ["pcasc"] * 2, {"pcasc": "bot"},
@@ -368,9 +372,10 @@ rect("nwell", 0.3, Y_B - 0.3, CELL_W - 0.3, Y_S + 4.3)
 column_x = [ARRAY_X + c * (UNIT + GAP) for c in range(6)]
 row_y = [ARRAY_Y + (len(CAPS) - 1 - r) * (UNIT + GAP) for r in range(len(CAPS))]
 kind = {(r, c): CAPS[r][c] for r in range(len(CAPS)) for c in range(6)}
-bottom_net = {"F": "out", "S": "vss", "d": "vss"}
-sum_gap = (4, 2)                # bottom row, right of column 2: summing-node exit, no bridge
-out_gap = (2, 3)                # C_f row, right of column 3: out exit
+bottom_net = {"L": "out", "F": "out", "s": "vss", "d": "vss"}
+sum_gap = (R0 + 4, 2)           # bottom row, right of column 2: summing-node exit, no bridge
+out_gap = (R0 + 2, 3)           # C_f row, right of column 3: out exit
+load_gap = (R0 - 1, 3)          # lowest load row, right of column 3: out to the loads
 
 
 def centre(r, c):
@@ -398,35 +403,32 @@ for (r, c), unit in kind.items():
 # Magic takes m4 over a capm for m4 over the bottom plate, and adds fringe up
 # to 8 um away, so summing-node m4 near a C_f plate adds to C_f in the
 # extracted netlist. Each C_f unit has one via3 at its edge and a strap to a
-# C_s unit, the C_s units contact at their outer edge, and the summing node
-# runs along those edges and down the left dummy column. Where it crosses the
-# out m2, a bottom-plate bridge lies between them.
-link_top = row_y[1] + UNIT + GAP / 2
-link_bottom = row_y[3] + 0.8
+# pad over a dummy, the pads sit at the dummies' outer edge, and the summing
+# node runs along those edges and down the left dummy column. Where it
+# crosses the out m2, a bottom-plate bridge lies between them.
+link_top = row_y[R0 + 1] + UNIT + GAP / 2
+link_bottom = row_y[R0 + 3] + 0.8
 link_x = column_x[0] + 1.6
 for (r, c), unit in kind.items():
     cx = centre(r, c)[0]
-    if unit == "S":
-        pad_y = row_y[r] + (UNIT - 0.8 if r < 2 else 0.8)
-        for dx in (-0.3, 0.3):
-            for dy in (-0.3, 0.3):
-                square("via3", cx + dx, pad_y + dy, 0.2, "sum")
+    if unit == "s":
+        pad_y = row_y[r] + (UNIT - 0.8 if r < R0 + 2 else 0.8)
         square("m4", cx, pad_y, 1.0, "sum")
-        path("m4", [(cx, pad_y), (cx, link_top if r < 2 else pad_y)], 0.5, "sum")
+        path("m4", [(cx, pad_y), (cx, link_top if r < R0 + 2 else pad_y)], 0.5, "sum")
     elif unit == "F":
         up = c <= 2
         via_y = row_y[r] + (UNIT - 0.38 if up else 0.38)
         square("via3", cx, via_y, 0.2, "sum")
         path("m4", [(cx, via_y), (cx, row_y[r - 1] + UNIT - 0.8 if up else row_y[r + 1] + 0.8)], 0.34, "sum")
-path("m4", [(centre(1, 3)[0], link_top), (link_x, link_top), (link_x, link_bottom),
-            (centre(3, 4)[0], link_bottom)], 0.5, "sum")
+path("m4", [(centre(R0 + 1, 3)[0], link_top), (link_x, link_top), (link_x, link_bottom),
+            (centre(R0 + 3, 4)[0], link_bottom)], 0.5, "sum")
 
 # dummy top plates, by a corner via3 to the nearest bridge, away from the summing node
 for (r, c), unit in kind.items():
-    if unit != "d":
+    if unit not in "ds":
         continue
     x, y = column_x[c], row_y[r]
-    low = y + (UNIT - 0.54 if r == 3 else 0.54)
+    low = y + (UNIT - 0.54 if r == R0 + 3 else 0.54)
     if (r, c, 0) in bridges:
         corner, via = (x + UNIT - 0.54, low), (x + UNIT + GAP / 2, low)
     elif (r, c - 1, 0) in bridges:
@@ -445,6 +447,25 @@ out_x, out_y = column_x[c] + UNIT + GAP / 2, row_y[r] + UNIT / 2
 out_foot = ARRAY_Y - 1.6
 via2(out_x, out_y, "out")
 rect("m2", out_x - 0.2, out_foot - 0.2, out_x + 0.2, out_y + 0.2, "out")
+
+# loads: out m2 up the same column gap, under bridges of the dummy rows, to a
+# via2 on a load bridge. The top plates take a via3 cluster each, m4 along
+# every load row and an m4 spine down to a dummy bridge, all vss.
+load_x, load_y = column_x[load_gap[1]] + UNIT + GAP / 2, centre(*load_gap)[1]
+via2(load_x, load_y, "out")
+rect("m2", out_x - 0.2, out_y - 0.2, out_x + 0.2, load_y + 0.2, "out")
+for (r, c), unit in kind.items():
+    if unit == "L":
+        cx, cy = centre(r, c)
+        for dx in (-0.3, 0.3):
+            for dy in (-0.3, 0.3):
+                square("via3", cx + dx, cy + dy, 0.2, "vss")
+        square("m4", cx, cy, 1.0, "vss")
+for r in range(R0):
+    path("m4", [centre(r, 0), centre(r, 5)], 0.5, "vss")
+spine_x = column_x[1] + UNIT + GAP / 2
+path("m4", [(spine_x, centre(0, 0)[1]), (spine_x, centre(R0, 0)[1])], 0.5, "vss")
+via3(spine_x, centre(R0, 0)[1], "vss")
 
 # summing node down to a stack over the right pair dummy
 sum_x = column_x[sum_gap[1]] + UNIT + GAP / 2

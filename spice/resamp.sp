@@ -8,47 +8,46 @@
 
 * pin switch and reference diode
 xpin       ibias    pd_b     nbias    vss  sky130_fd_pr__nfet_01v8     W=6     L=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 15 mV drop at ss_cold, 10 uA
-xdio0      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, weak inversion
-xdio1      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, weak inversion
-xdio2      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, weak inversion
-xdio3      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, weak inversion
+xdio0      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units, so each mirror unit carries 5 uA
+xdio1      nbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ two units, so each mirror unit carries 5 uA
 
 * pmos source bias, low-voltage cascode
-xbp_src    pbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit
+xbp_src    pbias    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit
 xbp_dio    pmid     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matches one source unit
 xbp_cas    pbias    pcasc    pmid     vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58   $ cascode density, sets pmid
 
 * pmos cascode bias
-xbc_src    pcasc    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit
-xbc_dio    pcasc    pcasc    vdd      vdd  sky130_fd_pr__pfet_01v8     W=1.5   L=4     ad=0.435  as=0.435  pd=3.58   ps=3.58   $ weak diode, 0.26 V on sources at ss_cold
+xbc_src    pcasc    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=3     L=4     ad=0.87   as=0.87   pd=6.58   ps=6.58   $ about 2 uA, keeps the OTA under 60 uA
+xbc_dio    pcasc    pcasc    vdd      vdd  sky130_fd_pr__pfet_01v8     W=1     L=4     ad=0.29   as=0.29   pd=2.58   ps=2.58   $ weak diode, 0.32 V on sources at ss_cold
 
 * nmos cascode bias
-xbn_src    nmid     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit
+xbn_src    nmid     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=4     ad=0.725  as=0.725  pd=5.58   ps=5.58   $ about 1.6 uA, keeps the OTA under 60 uA
 xbn_cas    ncasc    pcasc    nmid     vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58   $ as xbp_cas
-xbn_dio    ncasc    ncasc    vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak diode, 0.21 V on sinks
+xbn_dio    ncasc    ncasc    vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak diode, 0.19 V on sinks
 
 * ---------------------------------------------------------------- input pair and tail
 
 xinp       fold_m   vcm      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
 xinn       fold_o   sum      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
-xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
-xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
-xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
-xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
-xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
-xtail5     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, 15 uA in all
+xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
+xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
+xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
+xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
+xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
+xtail5     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
+xtail6     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
 
 * ---------------------------------------------------------------- folded cascode
 
-* pmos sources, 10 uA a side
-xsrcm0     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrcm1     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrcm2     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrcm3     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrco0     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrco1     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrco2     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
-xsrco3     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 2.5 uA unit, L for gain
+* pmos sources, 20 uA a side
+xsrcm0     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrcm1     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrcm2     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrcm3     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrco0     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrco1     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrco2     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrco3     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 
 * cascodes
 xpcm       mirror   pcasc    fold_m   vdd  sky130_fd_pr__pfet_01v8     W=8     L=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ short L keeps the fold pole high
@@ -83,13 +82,39 @@ xcf1       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 /
 xcf2       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
 xcf3       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
 
-* Six units from sum to vss lower the feedback factor above 100 MHz, where
-* a high CDAC2 switch resistance leaves the reset loop with little load.
-xcs0       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
-xcs1       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
-xcs2       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
-xcs3       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
-xcs4       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
-xcs5       sum      vss      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 318 fF in all
+* Thirty units between out and vss narrow the noise bandwidth in
+* amplification, and the 35 uA tail keeps the step settled in 469 ns. In
+* reset they hold the loop load that sum units gave before, at a lower
+* noise gain.
+xco0       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco1       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco2       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco3       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco4       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco5       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco6       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco7       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco8       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco9       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco10      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco11      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco12      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco13      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco14      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco15      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco16      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco17      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco18      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco19      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco20      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco21      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco22      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco23      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco24      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco25      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco26      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco27      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco28      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco29      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
 
 .ends resamp
