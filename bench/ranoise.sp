@@ -7,8 +7,6 @@
 
 .include ampcells.sp
 
-.param tclk = 62.5n
-
 * ---------------------------------------------------------------- a: amplification
 * Configuration 3 of raloop, from the reset release at k = 17.5 to the CDAC2
 * sample at k = 25.5.
@@ -91,28 +89,28 @@ csumr  sumr  0     20f
 coutr  outr  0     30f
 
 * ---------------------------------------------------------------- analysis
-* Devices are silent in a transient, so every figure is an estimate from
-* .noise at the operating point of its phase, integrated from 10 Hz to 10 GHz.
+* Devices are silent in a transient, so each term is an estimate from .noise
+* at the operating point of its phase, integrated from 10 Hz to 10 GHz.
 *
-* amplify: the spectrum of outa is weighted by |2 sin(pi f dt)|^2, dt = 8 tclk
-* from the reset release to the CDAC2 sample. The weight removes the flicker
-* noise that the two samples share, but it averages 2 above 1/dt, so the
-* white part of this term is counted twice.
+* The amplification spectrum is weighted by |2 sin(pi f dt)|^2 with dt = 8
+* tclk, from the reset release to the CDAC2 sample. The weight removes the
+* flicker noise common to both samples, but it averages 2 above 1/dt, so the
+* white noise of this term is counted twice.
 *
-* sample: the charge left on the top plates at k = 7.5 is C_mim (v_top -
-* v_bot) + C_par v_top, and it reaches the output over C_f. From the spectra
-* of v_top, v_bot and their difference, the output variance is
+* The charge frozen on the top plates, C_mim (v_top - v_bot) + C_par v_top,
+* reaches the output over C_f. Its variance there is
 *   a_t^2 S_t + a_b^2 S_b - a_t a_b (S_t + S_b - S_tb)
-* with a_b = C_mim/C_f (cl_gain) and a_t = (C_mim + C_par)/C_f, the
-* non-inverting gain of a less that of r. The top switch, the input gates and
-* the CDS source are left out, because their noise is CDAC1's own kT/C.
+* from the spectra of v_top, v_bot and their difference, with a_b = C_mim/C_f
+* (cl_gain) and a_t = (C_mim + C_par)/C_f, the non-inverting gain of copy a
+* less that of copy r. The top switch, the input gates and the CDS source are
+* left out, since their noise is CDAC1's own kT/C.
 *
-* reset: the charge left on the summing node at k = 17.5 reaches the output as
-* k_s v_sum - v_out, k_s = C_sum/C_f being the non-inverting gain of r in
-* amplification. Its variance follows from the same three spectra.
+* The charge frozen on the summing node reaches the output as k_s v_sum -
+* v_out, with k_s = C_sum/C_f, the non-inverting gain of copy r in
+* amplification, and its variance follows in the same way.
 *
-* Each term counts its flicker noise from 10 Hz, although the later samples
-* cancel most of it, so the sample and reset terms err high.
+* The two frozen terms keep their flicker noise from 10 Hz, which the
+* amplification sample mostly cancels, so they err high.
 
 .control
   * KLU has no noise analysis
@@ -121,7 +119,7 @@ coutr  outr  0     30f
   let dt = 8 * 62.5e-9
   set dt_s = "$&dt"
 
-  * amplify, weight integrated exactly over each frequency step
+  * amplification, the weight integrated exactly over each step
   noise v(outa) vsig dec 50 10 10g
   setplot previous
   let f     = frequency
@@ -134,7 +132,7 @@ coutr  outr  0     30f
   let var   = mean(area)*(n - 1)
   set var_amplify = "$&var"
 
-  * sample: top plates, bottom plates, difference
+  * top plates, bottom plates, difference
   foreach probe 1 2 3
     if $probe = 1
       noise v(xtops.top) vvins dec 50 10 10g 1
@@ -158,7 +156,7 @@ coutr  outr  0     30f
     set var_sample$probe = "$&var"
   end
 
-  * reset: summing node, out, difference
+  * summing node, out, difference
   foreach probe 1 2 3
     if $probe = 1
       noise v(sumr) vcmr dec 50 10 10g

@@ -21,7 +21,7 @@ OUT = "build/layout/resamp.gds"
 # Finger order, left to right, one letter a finger. Every row has a dummy
 # finger on its own diffusion at each end, tied to its supply.
 
-# input pair, 3.75/0.5 LVT, two-finger units around their drain, tail between
+# input pair, 5.625/0.5 LVT, two-finger units around their drain, tail between
 # units: A xinp (vcm, fold_m), B xinn (sum, fold_o)
 PAIR = "AA BB BB AA AA BB BB AA"
 
@@ -36,7 +36,7 @@ MIRROR = "ABBA"
 
 # MIM array, top row first: L load (vss over out), F C_f (sum over out), s
 # dummy under a summing-node pad, d dummy (vss over vss)
-LOADS = ["LLLLLL"] * 5
+LOADS = ["LLLLLL"] * 4
 CAPS = LOADS + ["dddddd",
                 "dsssdd",
                 "dFFFFd",
@@ -267,9 +267,9 @@ T1        = {"fold_o": 35.75, "fold_m": 36.35, "tail": 36.95, "out": 37.55, "rst
              "vcm": 39.35}
 Y_VSS_TOP = 39.95
 Y_P       = 41.2
-W_PAIR    = 3.75
+W_PAIR    = 5.625
 ARRAY_X   = 0.6
-ARRAY_Y   = 47.2
+ARRAY_Y   = 49.2
 
 for zone, table in (("t4", T4), ("t3", T3), ("t2", T2), ("t1", T1)):
     for net, y in table.items():

@@ -27,8 +27,8 @@ xbn_dio    ncasc    ncasc    vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L
 
 * ---------------------------------------------------------------- input pair and tail
 
-xinp       fold_m   vcm      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
-xinn       fold_o   sum      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=30    L=0.5   ad=8.7    as=8.7    pd=60.58  ps=60.58  $ lvt and wide for tail headroom at ss_cold
+xinp       fold_m   vcm      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=45    L=0.5   ad=13.05  as=13.05  pd=90.58  ps=90.58  $ lvt for tail headroom at ss_cold, wide for gm at 35 uA
+xinn       fold_o   sum      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=45    L=0.5   ad=13.05  as=13.05  pd=90.58  ps=90.58  $ lvt for tail headroom at ss_cold, wide for gm at 35 uA
 xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
 xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
 xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
@@ -82,39 +82,33 @@ xcf1       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 /
 xcf2       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
 xcf3       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
 
-* Thirty units between out and vss narrow the noise bandwidth in
+* Twenty-four units between out and vss narrow the noise bandwidth in
 * amplification, and the 35 uA tail keeps the step settled in 469 ns. In
 * reset they hold the loop load that sum units gave before, at a lower
 * noise gain.
-xco0       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco1       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco2       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco3       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco4       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco5       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco6       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco7       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco8       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco9       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco10      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco11      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco12      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco13      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco14      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco15      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco16      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco17      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco18      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco19      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco20      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco21      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco22      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco23      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco24      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco25      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco26      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco27      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco28      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
-xco29      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.59 pF in all
+xco0       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco1       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco2       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco3       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco4       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco5       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco6       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco7       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco8       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco9       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco10      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco11      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco12      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco13      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco14      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco15      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco16      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco17      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco18      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco19      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco20      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco21      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco22      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
+xco23      vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
 
 .ends resamp
