@@ -501,9 +501,10 @@ same supply current. The runs were those of section 5.6, with ranoise.
      - 72.6
      - 0.70
 
-Six tail units with the 4/1 sinks were chosen. The estimate counts flicker
-noise from 10 Hz, although the reset removes most of what lies below about
-140 kHz, so it errs high.
+Six tail units with the 4/1 sinks were chosen. That estimate counted
+flicker noise from 10 Hz and left out the noise sampled onto the top plates
+and onto C_f, so it neither erred high nor covered the budget line. Section
+5.9 replaces it.
 
 5.8 Layout of the core
 ----------------------
@@ -537,6 +538,73 @@ Splitting devices into fingers lowered the open-loop gain by about 1.1 dB
 (NMOS cascodes 0.46 dB, mirror 0.42 dB, PMOS cascodes 0.32 dB), measured on
 schematics split the same way. This costs about 0.06 mV of static error and
 was accepted.
+
+5.9 Noise with its sampling instants
+------------------------------------
+
+ranoise now sums three estimates from .noise, each on a copy of the
+extracted core in the configuration of its instant:
+
+- amplification: the output spectrum with the top plates on the summing
+  node, weighted by the sampling function of the reset release and the
+  CDAC2 sample, \|2 sin(pi f dt)\|^2 with dt = 8 clocks. The weight is
+  integrated over each frequency step. It averages 2 above 1/dt, so the
+  white part is counted as if both samples were independent, which errs
+  high because the reset release is also the third term.
+- top-plate sample at k = 7.5: the amplifier in reset with CDAC1 and C_h
+  on the summing node and CDAC2 off, the charge frozen on the top plates
+  referred to the output through (C_top + C_par)/C_f. The switches' own
+  kT/C is CDAC1's sampling noise, which the model adds apart.
+- C_f reset at k = 17.5: the charge frozen on the summing node, referred
+  through C_sum/C_f.
+
+A hand estimate of each term at ff_hot, with the kit's LVT thermal factor
+(about 1.2) and the operating point of the schematic, lay within 0.83 to
+1.13 times the .noise figure (0.44 against 0.53 mV, 0.59 against 0.52 mV
+and 0.17 against 0.19 mV at the output). On the amplifier of section 5.7
+the total read 0.139 mV at tt, 0.119 mV at ss_cold and 0.165 mV at ff_hot
+at the input, against the 0.10 mV row. Two mended designs were drawn, and
+each was run on its extraction through ranoise, raloop, rastep and
+biaswake at the three corners (``signoff sim signoff/colsar.toml ...``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - ranoise vin_rms_mv, tt / ss_cold / ff_hot
+     - raloop pm_deg, worst
+     - biaswake settle_us, worst
+   * - section 5.7 (15 uA tail, six sum units)
+     - 0.139 / 0.119 / 0.165
+     - 74.3
+     - 0.27
+   * - 1: 5 uA mirror units (35 uA tail, 20 uA sources a side), 30 load
+       units from out to vss in place of the six sum units
+     - 0.076 / 0.064 / 0.092
+     - 76.7
+     - 0.24
+   * - 2: pair 45 um wide, 24 load units
+     - 0.078 / 0.065 / 0.094
+     - 72.5
+     - 0.23
+
+The sample term falls with the pair's transconductance, the amplification
+term with the load on out over the feedback factor, and the C_f reset term
+with C_sum/C_f, so the sum units moved to out. Design 1 settled its
+negative step with a time constant of about 96 ns at ss_cold, so design 2
+widened the pair and took six load units off. The OTA draws 58.5 uA at tt
+with the pin current, under the 60 uA target, and the analog power at tt
+rose from 0.070 to 0.108 mW. Schematic sweeps at ff_hot gave 0.135 mV with
+the sum units moved alone, 0.121 and 0.111 mV with a 30 uA tail and 6 or
+12 load units, 0.101 mV with 35 uA and 20 units, and 0.089 mV with
+37.5 uA and 30 units, which was dropped because its sinks ran at 1.25 uA,
+where a 5 % mirror error starves them.
+
+Magic met two rules while the load units were drawn: an m3 pad with via2
+and via3 in the 1.2 um gap between MIM bottom plates breaks capm.2b and
+capm.11, so the load units carry out on their bottom plates, like C_f, and
+vss on their tops. Their netlist lines name the top plate first, as LVS
+reads a MIM. The extraction still holds 0.70 fF from sum to out.
 
 6. Sequencer
 ============
