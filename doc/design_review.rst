@@ -12,7 +12,10 @@ longest runs. A second reading of the plan and the specification added two
 more cases (S1 and S2). The first working converter was then read as netlists
 and waveforms and rerun on cases that its benches never used, which gave
 L1 to L6. Taking the sequencer through the flow and its own bench gave G1
-and G2. Each finding that held is listed below with the fix
+and G2. The converter with the drawn amplifier core was then read again and
+rerun on cases that the project had never used (L8 to L15), and the plan for
+drawing the rest of the column was read against the project (P1 to P5).
+Each finding that held is listed below with the fix
 that the design carries and the bench or run that covers it. A bench named
 here runs in CI through ``signoff run`` unless it is marked as a make target.
 
@@ -224,6 +227,119 @@ The table gives each failing case, its severity, the fix and its coverage.
      - None needed: the wake time is counted from the synchronised release.
        The datasheet states both figures.
      - logic_bench (reset_mid_conversion case)
+
+   * - L8
+     - The residue row halved an error that differed between the two ends
+       of the amplifier's range, and the model fitted its gain through the
+       same two points. At ss_cold, 48.25 LSB converted to a higher code
+       than 48.5 LSB: the two stage-2 paths around a stage-1 level
+       disagreed by half an LSB, which no row could see.
+     - serious
+     - rastep judges each 250 mV step from a zero-residue frame, and the
+       model takes gains below and above that frame. The path gap came from
+       comparator 2: its kickback moved the CDAC2 top plate further when
+       more bottom plates hung on the weak PMOS reference switches, so its
+       offset moved with the trial code. The PMOS switches are now 0.25 um
+       a unit, and the model takes comparator 2's offset at both ends of
+       the trial codes.
+     - residue_settling (rastep, extracted core); stage1_path_gap_48 and
+       stage1_path_gap_528 (levels48 and levels528, every corner); the
+       model's DNL through s2off
+   * - L9
+     - Every frame of the wake bench was a first frame after a release, so
+       the line that the error was taken from was fitted to the wake frames
+       themselves, and a shift common to them all was removed.
+     - serious
+     - The wake bench converts settled frames too, and the wake frames are
+       judged against the line of the settled frames.
+     - wake_conversion (wake, judged against its settled frames)
+   * - L10
+     - The amplifier noise estimate integrated the amplification spectrum
+       from 10 Hz and left out the noise sampled onto the top plates and
+       onto C_f. It read 0.099 mV against the 0.10 mV row; the complete
+       estimate of the same amplifier read 0.165 mV at ff_hot.
+     - serious
+     - ranoise sums the amplification noise weighted by the sampling
+       function of its two samples, the top-plate sample and the C_f reset,
+       each an estimate from .noise. The OTA runs at 35 uA of tail with a
+       45 um pair, and the sum units became load units on out.
+     - amplifier_noise (ranoise, extracted core, every corner); the model
+       reads its total
+   * - L11
+     - Amplification lasts 7.5 clocks (469 ns) between the top plates
+       joining the summing node and CDAC2's sample, not the 500 ns of the
+       specification.
+     - minor
+     - 469 ns is stated in the datasheet. The settling bound of the
+       reference analysis for 469 ns is 15.0 MHz instead of 14.1 MHz, and
+       the residue row is measured at the real sampling instant.
+     - residue_settling (rastep reads the output just before CDAC2's
+       sample)
+   * - L12
+     - The model took comparator 1's offset spread from the input pair
+       alone (1.12 mV), while the 40 c1off seeds showed about 1.5 mV, and
+       the OTA's from its input pair alone.
+     - minor
+     - The model bench runs c1off and raoffset on eight mismatch samples
+       and takes the upper 95 % confidence bound of each spread.
+     - model_sndr, model_dnl (model, every corner)
+   * - L13
+     - c1off searched trial code 11100, while C_h differs most from the
+       top plates' switch mix at 11111.
+     - minor
+     - c1off searches 11111 and 00001.
+     - comp1_offset, comparator1_offset_gate, comparator1_systematic_offset
+   * - L14
+     - The coverage text still called the logic bench unbuilt and gave ron
+       as a make target only.
+     - minor
+     - Corrected in R4, R6 and S1.
+     - this table
+   * - L15
+     - The sequencer's floorplan (44.16 um wide) is wider than the 40 um
+       column strip.
+     - minor
+     - Not fixed yet. It belongs to the column floorplan, the next part of
+       the work.
+     - not covered yet
+   * - P1
+     - A circuit fault that patches only a netlist stops reaching any
+       bench once its block is simulated from its extraction.
+     - serious
+     - The comparator-1 fault patches spice/comp1.sp and layout/comp1.py
+       alike and rebuilds the layout. The CDAC1 fault follows when CDAC1
+       is drawn, the next part of the work. The resamp fault applies
+       without fuzz.
+     - comparator1_systematic_offset under its fault (extracted comp1);
+       lvs of resamp.toml under its fault
+   * - P2
+     - Residue steps made by switching CDAC1 groups measure the group
+       weights, so wiring on a drawn CDAC1 would move the amplifier row.
+     - serious
+     - rastep holds D1 = 16 in every frame and steps the input (512, 544
+       and 576 LSB).
+     - residue_settling
+   * - P3
+     - A quarter-LSB staircase across a stage-1 level sees the path gap
+       only when comparator 1 decides inside it.
+     - serious
+     - levels48 and levels528 force each decision in turn and step the
+       input in eighths of an LSB over one LSB around the level.
+     - stage1_path_gap_48, stage1_path_gap_528 (every corner)
+   * - P4
+     - Neither the CDAC1 weight bench nor c1off sees what a drawn CDAC1 and
+       C_h add through their switching lines.
+     - serious
+     - Not fixed yet: it comes with the drawn CDAC1, the next part of the
+       work.
+     - not covered yet
+   * - P5
+     - Once the blocks are drawn, the wiring between them carries no
+       estimate.
+     - serious
+     - Not fixed yet: a wiring netlist from the column floorplan comes
+       with the next part of the work.
+     - not covered yet
 
 3. Not shown either way
 =======================
