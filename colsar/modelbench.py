@@ -25,7 +25,7 @@ import numpy as np
 from colsar import blocks, linearity, measure, model
 
 SEEDS = range(1, 21)
-SPREAD_SEEDS = range(1, 9)     # mismatch samples of the offset spreads
+SPREAD_SEEDS = {"c1off": range(1, 5), "raoffset": range(1, 9)}   # mismatch samples of the spreads
 WORKERS = 4                    # block runs at once, one ngspice thread each
 Z_95 = 1.6449
 POINTS = 4096
@@ -55,7 +55,7 @@ def simulate(env, folder):
     sampled = {"c1off": ["offset_mv", "offset_low_mv"], "raoffset": ["offset_mv"]}
     jobs = [(name, name, wanted, None) for name, wanted in runs.items()]
     jobs += [(deck, f"{deck}_seed{seed}", wanted, seed)
-             for deck, wanted in sampled.items() for seed in SPREAD_SEEDS]
+             for deck, wanted in sampled.items() for seed in SPREAD_SEEDS[deck]]
 
     def one(job):
         deck, name, wanted, seed = job

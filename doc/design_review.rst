@@ -280,8 +280,9 @@ The table gives each failing case, its severity, the fix and its coverage.
        alone (1.12 mV), while the 40 c1off seeds showed about 1.5 mV, and
        the OTA's from its input pair alone.
      - minor
-     - The model bench runs c1off and raoffset on eight mismatch samples
-       and takes the upper 95 % confidence bound of each spread.
+     - The model bench runs c1off on four mismatch samples (both trial
+       codes) and raoffset on eight, and takes the upper 95 % confidence
+       bound of each spread.
      - model_sndr, model_dnl (model, every corner)
    * - L13
      - c1off searched trial code 11100, while C_h differs most from the
