@@ -206,6 +206,10 @@ module colsar_seq (
   assign decide2 = counting && (k == 5'd27 || k == 5'd29 || k == 5'd31 ||
                                 k == 5'd1  || k == 5'd3  || k == 5'd5);
 
+  // The code is cleared while stage 2 is idle. The first frame after a wake
+  // runs stage 2 at k = 0..5 with no residue, and a code left by the flush
+  // would lift the floating CDAC2 top plate by up to 0.4 V there. The top
+  // switch then dumps that charge into vcm at k = 7, just as CDAC1 samples.
   always_ff @(posedge clk or negedge rsn)
     if (!rsn) begin
       code2  <= '0;
@@ -218,6 +222,9 @@ module colsar_seq (
         code2  <= (c2 ? code2 & ~trial2 : code2) | (trial2 >> 1);
         trial2 <= trial2 >> 1;
       end
+    end else begin
+      code2  <= '0;
+      trial2 <= '0;
     end
 
   // ---------------------------------------------------------------- stage 2 switches

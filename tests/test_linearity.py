@@ -13,7 +13,7 @@ from colsar.linearity import BenchError, code_error, evaluate, read_log
 CASES = Path(__file__).parent / "cases"
 
 
-def log_of(vins, codes, valids=None, forced=()):
+def log_of(vins, codes, valids=None, forced=(), wake=None):
     valids = valids or [1.0] * len(vins)
     lines = []
     for index, (vin, code, valid) in enumerate(zip(vins, codes, valids)):
@@ -22,6 +22,8 @@ def log_of(vins, codes, valids=None, forced=()):
                   f"vin_{index}               =  {vin:.6e}"]
         if index in forced:
             lines.append(f"forced_{index}            =  1.000000e+00")
+        if wake is not None:
+            lines.append(f"wake_{index}              =  {wake[index]:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -118,7 +120,82 @@ class ForcedFrames(unittest.TestCase):
         text = log_of(vins, self.codes_with([0.0] * 4), forced=(4, 5, 6, 7))
         text = text.replace("forced_6            =  1.000000e+00", "forced_6            =  failed")
         with self.assertRaisesRegex(BenchError, "forced_6 reads 'failed'"):
-            read_log(text)
+            read_log(text, "forced")
+
+    def test_forced_flag_on_another_bench_fails(self):
+        vins = [x / 1024 for x in self.inputs] * 2
+        text = log_of(vins, self.codes_with([0.0] * 4), forced=(4, 5, 6, 7))
+        with self.assertRaisesRegex(BenchError, "forced_4 is not a flag of this bench"):
+            evaluate("conv8", text)
+
+
+class WakeFrames(unittest.TestCase):
+
+    # Eight settled frames on the line 5 + 0.98 x and nine wake frames at
+    # other inputs between them, in the order the bench runs them.
+    settled = [60.0 + 120.0 * n for n in range(8)]
+    waking = [53.0, 175.0, 296.0, 418.0, 539.0, 660.0, 781.0, 903.0, 981.0]
+
+    def log(self, bumps, drop=None, flag_text=None):
+        inputs = self.waking + self.settled
+        codes = [5.0 + 0.98 * x for x in inputs]
+        codes = [y + b for y, b in zip(codes, bumps + [0.0] * 8)]
+        text = log_of([x / 1024 for x in inputs], codes, wake=[1] * 9 + [0] * 8)
+        if drop is not None:
+            text = "\n".join(line for line in text.split("\n") if not line.startswith(f"wake_{drop} "))
+        if flag_text is not None:
+            text = re.sub(r"(?m)^wake_3 .*$", f"wake_3              =  {flag_text}", text)
+        return text
+
+    def test_settled_frames_set_the_line(self):
+        bumps = [0.0, 1.0, 0.0, -0.5, 0.0, 0.0, 0.25, 0.0, 0.0]
+        figures = evaluate("wake", self.log(bumps))
+        self.assertAlmostEqual(figures["offset_lsb"], 5.0, places=4)
+        self.assertAlmostEqual(figures["gain"], 0.98, places=6)
+        self.assertAlmostEqual(figures["wake_err_lsb"], 1.0, places=4)
+        self.assertAlmostEqual(figures["err_lsb"], 1.0, places=4)
+        self.assertEqual(figures["lost_codes"], 0)
+        self.assertEqual(evaluate("wake_short", self.log(bumps)), figures)
+
+    def test_shift_common_to_the_wake_frames_shows(self):
+        # Fitted to the wake frames alone, as the bench once was, a common
+        # shift goes into the offset and leaves no error.
+        bumps = [1.25] * 9
+        codes = [5.0 + 0.98 * x + b for x, b in zip(self.waking, bumps)]
+        self.assertAlmostEqual(code_error(self.waking, codes)[0], 0.0, places=9)
+        figures = evaluate("wake", self.log(bumps))
+        self.assertAlmostEqual(figures["wake_err_lsb"], 1.25, places=4)
+        self.assertAlmostEqual(figures["err_lsb"], 1.25, places=4)
+        self.assertAlmostEqual(figures["offset_lsb"], 5.0, places=4)
+
+    def test_worst_wake_frame_is_picked_in_either_order(self):
+        for bumps in ([0.5, -2.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1.0],
+                      [1.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, -2.0, 0.5]):
+            figures = evaluate("wake", self.log(bumps))
+            self.assertAlmostEqual(figures["wake_err_lsb"], 2.0, places=4)
+
+    def test_missing_wake_flag_fails(self):
+        with self.assertRaisesRegex(BenchError, "conversion 12 has no wake"):
+            evaluate("wake", self.log([0.0] * 9, drop=12))
+
+    def test_garbled_wake_flag_fails(self):
+        for word, message in (("failed", "wake_3 reads 'failed', not a number"),
+                              ("5.000000e-01", "wake_3 reads '5.000000e-01', not 0 or 1")):
+            with self.assertRaisesRegex(BenchError, message):
+                evaluate("wake", self.log([0.0] * 9, flag_text=word))
+
+    def test_wake_frames_all_without_dvalid_fail(self):
+        inputs = self.waking + self.settled
+        text = log_of([x / 1024 for x in inputs], [5.0 + 0.98 * x for x in inputs],
+                      [0.0] * 9 + [1.0] * 8, wake=[1] * 9 + [0] * 8)
+        with self.assertRaisesRegex(BenchError, "every conversion with wake_N = 1 came without dvalid"):
+            evaluate("wake", text)
+
+    def test_wake_bench_without_wake_frames_fails(self):
+        inputs = self.settled
+        text = log_of([x / 1024 for x in inputs], [5.0 + 0.98 * x for x in inputs], wake=[0] * 8)
+        with self.assertRaisesRegex(BenchError, "no conversion has wake_N = 1"):
+            evaluate("wake", text)
 
 
 class BadInput(unittest.TestCase):
@@ -152,6 +229,7 @@ class BadInput(unittest.TestCase):
         text = log_of(self.vins, self.codes, valids)
         with self.assertRaisesRegex(BenchError, r"conversions \[4\] came without dvalid"):
             evaluate("conv8", text)
+        text = log_of(self.vins, self.codes, valids, wake=[1, 0, 0, 1, 1, 0, 0, 1])
         self.assertEqual(evaluate("wake", text)["lost_codes"], 1)
 
     def test_command_exits_nonzero_on_a_garbled_log(self):
