@@ -49,17 +49,19 @@ vpd_s  pd_src  0 pwl(0 0
 +   {tf2 + e2*tclk} 0 {tf2 + e2*tclk + 1n} {vdd}   {tf2 + (26 + d2 + f2)*tclk} {vdd} {tf2 + (26 + d2 + f2)*tclk + 1n} 0)
 
 * The input steps at k = 16 of the frame before, after that frame's sample.
-* Settled inputs lie half-way between stage-1 levels, 64.3 to 960.3 LSB.
+* Settled inputs lie half-way between stage-1 levels (64.6 to 960.9 LSB),
+* with fractions of an LSB spread evenly, so that their line is not biased
+* by the quantisation of one fraction.
 vin_s  vin_src 0 pwl(0 0.052
-+   {tf0 + 16*tclk} 0.052    {tf0 + 16*tclk + 1n} 0.526
-+   {tf1 + 16*tclk} 0.526    {tf1 + 16*tclk + 1n} 0.171
-+   {tf2 + 16*tclk} 0.171    {tf2 + 16*tclk + 1n} 0.289
-+   {tf3 + 16*tclk} 0.289    {tf3 + 16*tclk + 1n} 0.062793
-+   {tf4 + 16*tclk} 0.062793 {tf4 + 16*tclk + 1n} 0.250293
-+   {tf5 + 16*tclk} 0.250293 {tf5 + 16*tclk + 1n} 0.406543
-+   {tf6 + 16*tclk} 0.406543 {tf6 + 16*tclk + 1n} 0.594043
-+   {tf7 + 16*tclk} 0.594043 {tf7 + 16*tclk + 1n} 0.750293
-+   {tf8 + 16*tclk} 0.750293 {tf8 + 16*tclk + 1n} 0.937793)
++   {tf0 + 16*tclk} 0.052     {tf0 + 16*tclk + 1n} 0.526
++   {tf1 + 16*tclk} 0.526     {tf1 + 16*tclk + 1n} 0.171
++   {tf2 + 16*tclk} 0.171     {tf2 + 16*tclk + 1n} 0.289
++   {tf3 + 16*tclk} 0.289     {tf3 + 16*tclk + 1n} 0.0630664
++   {tf4 + 16*tclk} 0.0630664 {tf4 + 16*tclk + 1n} 0.2507324
++   {tf5 + 16*tclk} 0.2507324 {tf5 + 16*tclk + 1n} 0.4064941
++   {tf6 + 16*tclk} 0.4064941 {tf6 + 16*tclk + 1n} 0.5941602
++   {tf7 + 16*tclk} 0.5941602 {tf7 + 16*tclk + 1n} 0.7500781
++   {tf8 + 16*tclk} 0.7500781 {tf8 + 16*tclk + 1n} 0.9383984)
 
 .param tstop = {tf9 + 40*tclk}
 .tran 2n {tstop}

@@ -54,19 +54,21 @@ vpd_s  pd_src  0 pwl(0 0
 +   {tf4 + e4*tclk} 0 {tf4 + e4*tclk + 1n} {vdd}   {tf4 + (26 + d4 + f4)*tclk} {vdd} {tf4 + (26 + d4 + f4)*tclk + 1n} 0)
 
 * The input steps at k = 16 of the frame before, after that frame's sample.
-* Settled inputs lie half-way between stage-1 levels, 64.3 to 960.3 LSB.
+* Settled inputs lie half-way between stage-1 levels (64.6 to 960.9 LSB),
+* with fractions of an LSB spread evenly, so that their line is not biased
+* by the quantisation of one fraction.
 vin_s  vin_src 0 pwl(0 0.052
-+   {tf0 + 16*tclk}  0.052    {tf0 + 16*tclk + 1n}  0.408
-+   {tf1 + 16*tclk}  0.408    {tf1 + 16*tclk + 1n}  0.645
-+   {tf2 + 16*tclk}  0.645    {tf2 + 16*tclk + 1n}  0.763
-+   {tf3 + 16*tclk}  0.763    {tf3 + 16*tclk + 1n}  0.882
-+   {tf4 + 16*tclk}  0.882    {tf4 + 16*tclk + 1n}  0.958
-+   {tf5 + 16*tclk}  0.958    {tf5 + 16*tclk + 1n}  0.062793
-+   {tf6 + 16*tclk}  0.062793 {tf6 + 16*tclk + 1n}  0.250293
-+   {tf7 + 16*tclk}  0.250293 {tf7 + 16*tclk + 1n}  0.406543
-+   {tf8 + 16*tclk}  0.406543 {tf8 + 16*tclk + 1n}  0.594043
-+   {tf9 + 16*tclk}  0.594043 {tf9 + 16*tclk + 1n}  0.750293
-+   {tf10 + 16*tclk} 0.750293 {tf10 + 16*tclk + 1n} 0.937793)
++   {tf0 + 16*tclk}  0.052     {tf0 + 16*tclk + 1n}  0.408
++   {tf1 + 16*tclk}  0.408     {tf1 + 16*tclk + 1n}  0.645
++   {tf2 + 16*tclk}  0.645     {tf2 + 16*tclk + 1n}  0.763
++   {tf3 + 16*tclk}  0.763     {tf3 + 16*tclk + 1n}  0.882
++   {tf4 + 16*tclk}  0.882     {tf4 + 16*tclk + 1n}  0.958
++   {tf5 + 16*tclk}  0.958     {tf5 + 16*tclk + 1n}  0.0630664
++   {tf6 + 16*tclk}  0.0630664 {tf6 + 16*tclk + 1n}  0.2507324
++   {tf7 + 16*tclk}  0.2507324 {tf7 + 16*tclk + 1n}  0.4064941
++   {tf8 + 16*tclk}  0.4064941 {tf8 + 16*tclk + 1n}  0.5941602
++   {tf9 + 16*tclk}  0.5941602 {tf9 + 16*tclk + 1n}  0.7500781
++   {tf10 + 16*tclk} 0.7500781 {tf10 + 16*tclk + 1n} 0.9383984)
 
 .param tstop = {tf11 + 40*tclk}
 .tran 2n {tstop}
