@@ -239,6 +239,18 @@ class BadInput(unittest.TestCase):
         self.assertIn("error: conv8:", done.stderr)
         self.assertEqual(done.stdout, "")
 
+    def test_command_reads_a_wake_log(self):
+        # wake at ss_cold: four wake frames against the line of six settled frames
+        done = subprocess.run([sys.executable, "-m", "colsar.linearity", "wake", str(CASES / "wake_run.log")],
+                              capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = {name: float(value) for name, value in
+                   (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+        self.assertAlmostEqual(figures["wake_err_lsb"], 0.633, places=3)
+        self.assertAlmostEqual(figures["err_lsb"], 0.633, places=3)
+        self.assertAlmostEqual(figures["offset_lsb"], 0.313, places=3)
+        self.assertEqual(figures["lost_codes"], 0)
+
     def test_command_reads_a_bench_log(self):
         done = subprocess.run([sys.executable, "-m", "colsar.linearity", "conv8", str(CASES / "conv8_run.log")],
                               capture_output=True, text=True, cwd=Path(__file__).parent.parent)
