@@ -673,6 +673,52 @@ after each clock edge (the d_cosim delay), while the routed block takes up
 to about 5 ns at the slow corner. The flow's output budgets bound those
 delays, but no transistor bench simulates them.
 
+6.5 Wake frames against settled frames
+--------------------------------------
+
+The wake bench fitted its line to the wake frames alone, so a shift common
+to them all was removed with the offset. Each wake deck now ends in six
+settled frames and prints wake_N for every frame, and linearity fits the
+settled frames and judges the wake frames against that line, the path that
+redund's forced frames take. One deck with all eight cycles and eight
+settled frames ran past signoff's 30-minute limit at ss_cold on a shared
+machine, so the cycles are split between wake, which keeps the 20.6 us line
+blanking and two short cycles, and wake_short with the other five. The
+first settled inputs all had the same fraction of an LSB, so the line
+passed through every settled code exactly and its offset carried that
+fraction's quantisation error of up to half an LSB. The settled inputs now
+sit half-way between stage-1 levels with their fractions spread evenly.
+
+6.6 Shift of the first frame after a wake
+-----------------------------------------
+
+At ss_cold a 48.0 LSB input converted to 49 in the first frame after the
+reset and after a 20.6 us power-down, and to 48 in settled frames (scratch
+decks with a constant input). The residue was 1.2 and 1.8 mV high at the
+CDAC2 sample, with two causes.
+
+- Comparator 1's tail node floated while its clock was low and kept
+  charging for microseconds after each strobe. At the CDAC1 sample it sat
+  16 to 72 mV higher after a wake than 22 clocks after a strobe, the input
+  pair's gate charge differed, and once the first strobe reset the tail it
+  left the top plates and C_h 0.13 to 0.41 mV low. A PMOS (0.42/0.25 um)
+  now holds the tail at vdd while the clock is low, so every strobe starts
+  from the same state. It moved c1off's systematic offsets by less than
+  1 uV on the schematic and delays the decision by 0.6 to 1.2 ns at tt.
+- The first frame after a power-down ran stage 2 at k = 0 to 5 with the
+  code that the flush left. That lifted the floating CDAC2 top plate to
+  1.1 V, and the top switch dumped its charge into vcm at k = 7 (+3 mV), so
+  the amplifier's reset level was still 0.18 mV high when CDAC1 sampled.
+  The sequencer now clears the stage-2 code and trial registers while
+  stage 2 is idle. The logic bench and the flow were rerun (0 failures,
+  setup slack 0.572 ns, hold slack 0.195 ns, no violations).
+
+With the sequencer change alone, the frame after the 20.6 us power-down
+read 0.46 LSB high at the residue, because the two causes had partly
+cancelled. With both changes the wake frames sat within 0.02 LSB of the
+settled frames at the residue at tt, ss_cold and ff_hot (scratch runs on
+the schematic comparator with the extracted amplifier core of section 5.7).
+
 7. Known effects
 ================
 

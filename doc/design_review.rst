@@ -250,9 +250,13 @@ The table gives each failing case, its severity, the fix and its coverage.
        the line that the error was taken from was fitted to the wake frames
        themselves, and a shift common to them all was removed.
      - serious
-     - The wake bench converts settled frames too, and the wake frames are
-       judged against the line of the settled frames.
-     - wake_conversion (wake, judged against its settled frames)
+     - The wake benches convert settled frames too, and the wake frames are
+       judged against the line of the settled frames. The shift came from
+       comparator 1's floating tail, which now is held at vdd between
+       strobes, and from a stale stage-2 code after a power-down, which the
+       sequencer now clears.
+     - wake_conversion (wake), wake_conversion_short (wake_short), both
+       against their settled frames; logic_bench
    * - L10
      - The amplifier noise estimate integrated the amplification spectrum
        from 10 Hz and left out the noise sampled onto the top plates and
