@@ -418,6 +418,28 @@ rect("nsdm", AXIS - 0.375, Y_TAIL_DEV - 0.125, AXIS + 0.375, y_gate + 1.0 + SD +
 rect("nsdm", pair_dummy["x"] - 0.125, Y_PAIR - 0.125, 2 * AXIS - pair_dummy["x"] + 0.125,
      Y_PAIR + max(PAIR_W.values()) + 0.125)
 
+# ---------------------------------------------------------------- tail hold, beside the tail
+
+# xrtl holds the tail at vdd between strobes. It sits right of the tail in a
+# well of its own, with an n-tap beside its source; tail and clk are common to
+# both sides, so it leaves the pair's mirror symmetry as it was. vdd reaches
+# it from the top rail through an m3 trunk past the n side's devices.
+hold_x, hold_y, hold_w = AXIS + 1.5, 2.0, 0.42
+track("vdd.low", 3.3, "vdd")
+hold = island(hold_x, hold_y, hold_w, 0.25, ["tail", "vdd"], ["clk"], {"clk": "bot"},
+              {"tail": "tail", "vdd": "vdd.low", "clk": "clk"}, [("clk", ("gate", 0))])
+tap_x = hold["end"] + 0.3
+rect("tap", tap_x, hold_y, tap_x + 0.42, hold_y + hold_w)
+square("licon", tap_x + 0.21, hold_y + hold_w / 2, 0.17, "vdd")
+rect("li", tap_x + 0.045, hold_y + hold_w / 2 - 0.115, tap_x + 0.375, hold_y + hold_w / 2 + 0.115, "vdd")
+rect("li", hold["sd"][1] - 0.085, hold_y + hold_w / 2 - 0.085, tap_x + 0.295,
+     hold_y + hold_w / 2 + 0.085, "vdd")
+implant("psdm", [hold], 0.125)
+rect("nsdm", hold["end"] + 0.125, hold_y - 0.125, tap_x + 0.545, hold_y + hold_w + 0.125)
+rect("nwell", hold_x - 0.18, hold_y - 0.21, tap_x + 0.6, hold_y + hold_w + 0.21)
+trunk(AXIS + 12.5, 3.3 - 0.25, Y_VDD + 0.25, "vdd", ["vdd.low", "vdd"])
+draw_track("vdd.low")
+
 # ---------------------------------------------------------------- tracks, rails and ports
 
 cell_w = 2 * AXIS

@@ -35,6 +35,7 @@ xrlp   lp    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.2
 xrln   ln    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ precharges in 2 ns, light on clk
 xrdp   dp    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ clears the pair drains
 xrdn   dn    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.25  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ clears the pair drains
+xrtl   tail  clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.25  ad=0.122 as=0.122 pd=1.42   ps=1.42   $ holds the tail at vdd between strobes, so each starts alike
 
 * ---------------------------------------------------------------- isolation inverters
 xbpp   bp    lp    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.25  ad=0.244 as=0.244 pd=2.26   ps=2.26   $ least load on lp
