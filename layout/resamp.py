@@ -60,6 +60,7 @@ TRUNK  = 0.4        # m3 trunk width
 CELL_W = 38.88
 UNIT   = 5.28       # MIM bottom plate, capm 5 x 5 inside
 GAP    = 1.2        # bottom-plate gap (capm.2b)
+CF_TRIM = 0.03      # each C_f top plate 4.97 um wide, as in spice/resamp.sp
 
 shapes = []         # (layer, box, net)
 labels = []         # (layer, text, x, y)
@@ -385,7 +386,8 @@ def centre(r, c):
 for (r, c), unit in kind.items():
     x, y = column_x[c], row_y[r]
     rect("m3", x, y, x + UNIT, y + UNIT, bottom_net[unit])
-    rect("capm", x + 0.14, y + 0.14, x + UNIT - 0.14, y + UNIT - 0.14)
+    trim = CF_TRIM if unit == "F" else 0.0
+    rect("capm", x + 0.14, y + 0.14, x + UNIT - 0.14 - trim, y + UNIT - 0.14)
 
 # bottom-plate bridges between like plates
 bridges = set()

@@ -76,11 +76,13 @@ xrst_dum   sum      rst_b    sum      vss  sky130_fd_pr__nfet_01v8_lvt W=0.84  L
 
 * ---------------------------------------------------------------- capacitors
 
-* feedback, four CDAC1 units
-xcf0       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
-xcf1       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
-xcf2       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
-xcf3       sum      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ C_f = C_DAC1 / 8
+* feedback, four CDAC1 units drawn 0.6 % narrow: the extracted sum-out
+* wiring (0.7 fF, 0.33 %) and the finite loop gain (0.1 to 0.3 %) left the
+* residue steps 0.46 to 0.76 % short of C_DAC1 / C_f = 8 (design notes 5.10)
+xcf0       sum      out      sky130_fd_pr__cap_mim_m3_1 W=4.97 L=5 $ C_f = C_DAC1 / 8 less the wiring
+xcf1       sum      out      sky130_fd_pr__cap_mim_m3_1 W=4.97 L=5 $ C_f = C_DAC1 / 8 less the wiring
+xcf2       sum      out      sky130_fd_pr__cap_mim_m3_1 W=4.97 L=5 $ C_f = C_DAC1 / 8 less the wiring
+xcf3       sum      out      sky130_fd_pr__cap_mim_m3_1 W=4.97 L=5 $ C_f = C_DAC1 / 8 less the wiring
 
 * Twenty-four units between out and vss narrow the noise bandwidth in
 * amplification, and the 35 uA tail keeps the step settled in 469 ns. In
