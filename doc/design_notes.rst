@@ -606,6 +606,32 @@ capm.11, so the load units carry out on their bottom plates, like C_f, and
 vss on their tops. Their netlist lines name the top plate first, as LVS
 reads a MIM. The extraction still holds 0.70 fF from sum to out.
 
+5.10 Gain of the residue steps
+------------------------------
+
+With the amplifier of section 5.9, rastep on the extracted core read
+1.63 mV (tt), 1.91 mV (ss_cold) and 1.79 mV (ff_hot), against the
+residue_settling limit of 1.9 mV, and a sign-off run failed it at ss_cold.
+Both steps came out short of 250 mV: the negative step by 1.14 to 1.65 mV
+and the positive step, which takes the output to 0.99 V, by 1.63 to
+1.91 mV. A static ratio change (below) took 1.1 to 1.6 mV off both
+steps alike, so the error was static, not settling. Of the common 0.46 %
+at tt, the 0.70 fF of
+extracted wiring from sum to out (section 5.8) gives 0.33 %; the rest, and
+the spread over the corners, is the finite loop gain, which falls at the
+top of the swing, where the PMOS cascodes have the least voltage.
+
+The four C_f units are now drawn 4.97 um wide in place of 5 um, so C_f is
+0.6 % below C_DAC1/8 and the wiring and the loop gain bring the steps back
+to the capacitor ratio. Every C_f unit keeps its place, via and perimeter
+share, so the ratio still tracks CDAC1 over the MIM corners. On commit
+99b8ff6, ``signoff sim signoff/colsar.toml rastep`` on the extracted core
+read an error of 0.34 mV (tt), 0.45 mV (ss_cold) and 0.31 mV (ff_hot), with
+the positive step still the worse one; the steps' spread between the two
+ends of the range goes to the model through gain_low and gain_high. The
+same runs held comparator 1's tail hold of section 6.6, which moved the
+zero-residue output by -3 to -4 mV, an offset common to the three frames.
+
 6. Sequencer
 ============
 
