@@ -19,10 +19,13 @@ residue is amplified by C_DAC1/C_f = 8 onto a 128-unit second DAC with a
 half-unit offset in CDAC1 makes the output a plain sum, D = 32 D1 + D2,
 saturated to 0..1023.
 
-A conversion takes 32 clocks of 16 MHz (2 us). Stage 1 samples for 8 clocks,
-decides its 5 bits in 10 and amplifies for 8, while stage 2 converts the
-previous residue, so the code of a sample appears 31 clocks after its
-sampling ends.
+A conversion takes 32 clocks of 16 MHz (2 us). Stage 1 samples for 8 clocks
+and decides its 5 bits in 10. The residue then has 7.5 clocks (469 ns) from
+the top plates joining the summing node at k = 18 to CDAC2's sample at
+k = 25.5, against the 500 ns that the specification allows; the amplifier is
+sized for 469 ns, and rastep reads its steps just before that sample. Stage 2
+converts the previous residue meanwhile, so the code of a sample appears 31
+clocks after its sampling ends.
 
 The block diagram below shows the signal path. The sequencer (colsar_seq)
 drives every switch through a kit inverter or buffer and strobes both
