@@ -84,7 +84,7 @@ On a fresh machine with the tools of section 3, from the repository root:
 ```
 make conv8      # builds the sequencer and the layout, and converts the 8 inputs at typical
 make test       # builds the sequencer and runs the measurement tests
-make layout     # draws the residue amplifier core into build/layout/resamp.gds
+make layout     # draws the residue amplifier core and comparator 1 into build/layout/
 make logic      # runs the sequencer bench and the reset test in Icarus
 make flow       # takes the sequencer through the OpenROAD flow at 32 MHz
 ```
@@ -103,8 +103,8 @@ and 5 minutes on 8 cores).
 | Verilator | Compiles the sequencer for d_cosim |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | Sequencer bench and reset test (`tb/`) |
 | OpenROAD-flow-scripts with OpenROAD and Yosys (`$FLOW_HOME`) | The sequencer's flow on sky130hd (`flow/`) |
-| Python with the klayout module (`$PYTHON_EXE`) | Draws the residue amplifier core (`layout/resamp.py`) and its picture |
-| Magic, netgen | DRC, extraction and LVS of the drawn core, driven by `signoff` |
+| Python with the klayout module (`$PYTHON_EXE`) | Draws the residue amplifier core and comparator 1 (`layout/resamp.py`, `layout/comp1.py`) and their pictures |
+| Magic, netgen | DRC, extraction and LVS of the drawn blocks, driven by `signoff` |
 | sky130A PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells (transistor level) |
 | Python 3 with NumPy | The model, measurement code (`colsar/`) and their tests |
 | matplotlib (from PyPI) | The datasheet figures, `make plots` only |
@@ -114,13 +114,13 @@ and 5 minutes on 8 cores).
 | Path | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit a block: cdac1, comp1, resamp, cdac2, comp2, and the assembly colsar_ana with its switch drivers |
-| `layout/` | Layout script of the residue amplifier core (`make layout` writes `build/layout/resamp.gds`) |
+| `layout/` | Layout scripts of the residue amplifier core and comparator 1 (`make layout` writes `build/layout/resamp.gds` and `comp1.gds`) |
 | `rtl/` | Sequencer (`colsar_seq.sv`) and the d_cosim wrapper |
 | `tb/` | Sequencer bench and reset test in Icarus, and their runner |
 | `flow/` | OpenROAD flow of the sequencer on sky130hd (`make flow` writes `build/flow`) |
 | `bench/` | ngspice testbenches, one a figure group |
 | `colsar/` | The model (`model.py`), its bench (`modelbench.py`) and block runs, and the measurement code used by the benches |
-| `signoff/` | Sign-off configurations (`colsar.toml` for the converter, `resamp.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (`colsar.toml` for the converter, `resamp.toml` and `comp1.toml` for the drawn blocks), the locked limits and the pending list |
 | `sweeps/` | Configuration of the crossing corners, used by `make crossings` only |
 | `tests/` | Tests of the measurement code, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | Datasheet, design review and design notes |
