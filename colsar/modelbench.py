@@ -32,6 +32,7 @@ POINTS = 4096
 CYCLES = 1031                  # prime, so every code is visited
 AMPLITUDE_DBFS = -0.5
 RAMP_SAMPLES = 2 ** 20
+RAMP_OVERRANGE = 16.0            # LSB past each end, beyond the converter's offset (up to 4 LSB at ff_hot), so the end codes are whole
 FULL_SCALE = 1.0
 RASTEP_VIN = (512 / 1024, 544 / 1024, 576 / 1024)
 RASTEP_CODE = 16
@@ -195,7 +196,7 @@ def seed_figures(params, seed):
     inst = model.draw(params, rng)
     sine = measure.sine_input(POINTS, CYCLES, AMPLITUDE_DBFS, FULL_SCALE)
     codes = model.convert(sine, params, inst, rng)
-    ramp = measure.ramp_input(RAMP_SAMPLES, FULL_SCALE, model.CODES)
+    ramp = measure.ramp_input(RAMP_SAMPLES, FULL_SCALE, model.CODES, RAMP_OVERRANGE)
     dnl, inl = measure.dnl_inl(model.convert(ramp, params, inst, rng), model.CODES)
     return measure.sndr_db(codes, CYCLES), float(np.max(np.abs(dnl))), codes, dnl, inl
 

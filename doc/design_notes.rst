@@ -992,3 +992,19 @@ At tt the one difference is at 0.0305 V (31.23 LSB), where the model's
 transition to code 31 lies at 31.237 LSB, 0.007 LSB above the input. The
 row allows one code, and an input this close to a transition can always
 differ by one.
+
+10.4 End codes of the DNL ramp
+------------------------------
+
+With the C_f trim of section 5.10, a sign-off run of the whole
+configuration (on commit 99b8ff6, all rows met) read a largest model DNL
+of 0.81 LSB at ff_hot, against the 0.7 LSB stretch row, from two seeds of
+twenty (0.66 and 0.81 LSB), both at code 1022. The model's zero-residue
+output there is 23 mV below vcm, so the converter reads about 3 LSB low,
+and the mismatch draws of the amplifier and comparator-2 offsets add a
+further LSB or so. The ramp passed full scale by only 2 LSB, so it stopped
+inside code 1022 and that code read short: the figure measured the offset,
+not the code widths. The ramp now passes each end by 16 LSB. On the same
+block runs the largest DNL became 0.32 LSB (tt), 0.36 LSB (ss_cold) and
+0.31 LSB (ff_hot), and a test converts an ideal converter 4 LSB low with
+both ramps.

@@ -66,6 +66,16 @@ class Dnl(unittest.TestCase):
         self.assertAlmostEqual(float(np.max(np.abs(dnl))), 0.5, delta=0.01)
         self.assertAlmostEqual(float(np.max(np.abs(inl))), 0.5, delta=0.02)
 
+    def test_offset_converter_needs_overrange(self):
+        # an ideal converter 4 LSB low: a ramp 2 LSB past full scale leaves
+        # code 1022 short, one 16 LSB past it shows no DNL
+        edges = np.arange(1, 1024, dtype=float) + 4.0
+        for overrange, expected in ((2.0, 1.0), (16.0, 0.0)):
+            ramp = measure.ramp_input(2 ** 20, 1024.0, 1024, overrange)
+            codes = np.searchsorted(edges, ramp, side="right")
+            dnl, _ = measure.dnl_inl(codes, 1024)
+            self.assertAlmostEqual(float(np.max(np.abs(dnl))), expected, delta=0.02)
+
     def test_short_record_refused(self):
         with self.assertRaises(measure.MeasureError):
             measure.dnl_inl(np.arange(1024), 1024)
