@@ -632,6 +632,14 @@ ends of the range goes to the model through gain_low and gain_high. The
 same runs held comparator 1's tail hold of section 6.6, which moved the
 zero-residue output by -3 to -4 mV, an offset common to the three frames.
 
+The same sign-off run had also stopped levels48 at ff_hot: the upper path
+read code 46 over the whole swept LSB, so its step lay outside the sweep
+and no gap could be taken. The two paths differ by one stage-1 unit of
+32 LSB, so a residue gain 0.7 % short moves them apart by about 0.2 LSB,
+which with the converter's offset took the upper path's step below
+47.5 LSB. With the trimmed C_f, levels48 and levels528 stepped inside the
+sweep at every corner, with gaps of 0 to 0.125 LSB (section 9).
+
 6. Sequencer
 ============
 
@@ -730,7 +738,11 @@ CDAC2 sample, with two causes.
   left the top plates and C_h 0.13 to 0.41 mV low. A PMOS (0.42/0.25 um)
   now holds the tail at vdd while the clock is low, so every strobe starts
   from the same state. It moved c1off's systematic offsets by less than
-  1 uV on the schematic and delays the decision by 0.6 to 1.2 ns at tt.
+  1 uV on the schematic and delays the decision by 0.6 to 1.2 ns at tt. It
+  is drawn beside the tail in a well of its own (layout/comp1.py), and on
+  the extraction it moved the systematic offset at trial code 11111 by
+  +52 uV (tt), +1 uV (ss_cold) and +52 uV (ff_hot) and at 00001 by less
+  than 1 uV (``signoff run signoff/comp1.toml`` on commit 2b6db76).
 - The first frame after a power-down ran stage 2 at k = 0 to 5 with the
   code that the flush left. That lifted the floating CDAC2 top plate to
   1.1 V, and the top switch dumped its charge into vcm at k = 7 (+3 mV), so
