@@ -241,7 +241,9 @@ The table gives each failing case, its severity, the fix and its coverage.
        more bottom plates hung on the weak PMOS reference switches, so its
        offset moved with the trial code. The PMOS switches are now 0.25 um
        a unit, and the model takes comparator 2's offset at both ends of
-       the trial codes.
+       the trial codes. The residue steps then read 1.6 to 1.9 mV short,
+       mostly the extracted sum-out wiring, which also parts the two paths
+       by about 0.2 LSB; C_f is drawn 0.6 % narrow to take it back.
      - residue_settling (rastep, extracted core); stage1_path_gap_48 and
        stage1_path_gap_528 (levels48 and levels528, every corner); the
        model's DNL through s2off
