@@ -294,19 +294,43 @@ redund) it spans -1.96 to +2.0 LSB.
 The bench models the CDS stage as 10 kOhm with 0.5 pF, and the sampling
 settles through it in the 8 tracking clocks.
 
-8. Layout of the amplifier core
-===============================
+8. Layout
+=========
 
-The residue amplifier core (OTA, bias cell, reset switch with its dummy, C_f
-and the six summing-node units) is drawn by layout/resamp.py in a column
-strip 38.6 um wide and 78.2 um high (3017 um2). The input pair is a common
-centroid of eight 3.75/0.5 fingers a side with end dummies, the tail, bias
-diodes, sources and mirror are interdigitated rows of identical units with
-end dummies, and the ten MIM units sit in one array of 30 positions, with
-C_f in the middle and dummies around. ``signoff run signoff/resamp.toml``
-finds no DRC error in KLayout's or Magic's rules and an LVS match through
-netgen, and the extraction adds 28 fF on sum and 19 fF on out. The picture
-below is made from the GDS by ``make layout-plot``.
+8.1 Residue amplifier core
+--------------------------
+
+The residue amplifier core (OTA, bias cell, reset switch with its dummy,
+C_f and the 24 load units on out) is drawn by layout/resamp.py in a column
+strip 38.6 um wide and 106.2 um high (4093 um2). The input pair is a common
+centroid of eight 5.625/0.5 LVT fingers a side with end dummies, the tail,
+bias diodes, sources and mirror are interdigitated rows of identical units
+with end dummies, and the 28 MIM units sit in one array of 54 positions,
+with C_f in the middle, the load units above it and dummies around. The
+four C_f units are drawn 4.97 um wide against 5 um for the others, so that
+the 0.70 fF of sum-out wiring leaves the closed-loop gain at C_DAC1/C_f
+(design notes, section 5.10). ``signoff run signoff/resamp.toml`` finds no
+DRC error in KLayout's or Magic's rules and an LVS match through netgen;
+the capacitance-only extraction holds 29 fF on sum and 69 fF on out, MIM
+fringe included. The picture below is made from the GDS by
+``make layout-plot``.
 
 .. image:: plots/resamp_layout.png
 
+8.2 Comparator 1
+----------------
+
+Comparator 1 is drawn by layout/comp1.py in a strip 37.4 um wide and
+21.3 um high (796 um2). The input pair is a common centroid of 16 fingers
+of 3/0.75 um (eight a side) in two-finger units with end dummies; the
+latch, the precharge devices, the isolation inverters and the NAND latch
+are drawn for one side and mirrored about the pair's axis, and nets that
+cross the axis swap tracks there. The tail lies on the axis and its hold
+PMOS beside it in a well of its own. ``signoff run signoff/comp1.toml``
+finds no DRC error in KLayout's or Magic's rules and an LVS match through
+netgen; the capacitance-only extraction holds 99 fF in all, with 7.83 and
+7.84 fF on inp and inn and 7.27 and 7.19 fF on the pair's drains. On the
+extraction, comparator 1 alone behind the real CDAC1 (c1off without
+mismatch) has a systematic offset of {C1OFF}.
+
+.. image:: plots/comp1_layout.png
