@@ -85,12 +85,15 @@ comp-check:
 
 # Datasheet figures: doc/plots/*.png come from these runs and plots.py. The
 # frame deck runs on a copy of the benches in which $$ROOT is this folder,
-# with the extracted residue amplifier core in place of its schematic.
+# with the extracted residue amplifier core and comparator 1 in place of
+# their schematics.
 plots: cosim layout
 	rm -rf build/plots && mkdir -p build/plots/bench build/plots/spice
 	cp spice/*.sp build/plots/spice/
 	$(SIGNOFF) extract signoff/resamp.toml resamp
 	cp build/extracted/resamp.spice build/plots/spice/resamp.sp
+	$(SIGNOFF) extract signoff/comp1.toml comp1
+	cp build/extracted/comp1.spice build/plots/spice/comp1.sp
 	for deck in bench/*.sp doc/plots/frame_tt.sp; do \
 	    sed -e "s#\$$ROOT#$(CURDIR)#g" -e "s#\$$PDK_ROOT#$(PDK_ROOT)#g" $$deck > build/plots/bench/$$(basename $$deck); done
 	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/plots/bench/.spiceinit

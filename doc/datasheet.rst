@@ -106,44 +106,181 @@ The table gives each row of the specification and of the project's own
 configuration at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every
 figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-1132e82 (``signoff run signoff/colsar.toml``, SIGNOFF PASS). The residue
-amplifier core is drawn, and every bench that holds it simulates its
-extraction (capacitance only). The other blocks are schematics with
+50927e1 (``signoff run signoff/colsar.toml``, SIGNOFF PASS). The residue
+amplifier core and comparator 1 are drawn, and every bench that holds
+either of them simulates its extraction (capacitance only). CDAC1 with
+C_h, CDAC2, comparator 2 and the switch drivers are schematics with
 estimated wire loads. The noise figures are estimates from .noise. A dash
 marks a corner at which the row is not run.
 
-==================================  ==========  ===========  ===========  ===========  ===========================
-Row (bench)                         Limit       tt           ss_cold      ff_hot       Source
-==================================  ==========  ===========  ===========  ===========  ===========================
-DC linearity (conv8)                1.5 LSB     0.51 LSB     0.36 LSB     0.41 LSB     schematic, extracted core
-Decision levels (dec8)              1.5 LSB     0.30 LSB     --           --           schematic, extracted core
-Residue error, 250 mV (rastep)      1.9 mV      0.17 mV      0.95 mV      0.75 mV      extracted core
-Wake-up conversion (wake)           1.5 LSB     0.48 LSB     0.67 LSB     0.45 LSB     schematic, extracted core
-Codes lost at power-down (wake)     0           0            0            0            schematic, extracted core
-Redundancy, 13.5 codes (redund)     1.5 LSB     0.00 LSB     1.02 LSB     0.00 LSB     schematic, extracted core
-Analog power (conv8)                0.8 mW      0.070 mW     0.061 mW     0.079 mW     schematic, extracted core
-Power-down current, 85 C (pdcur)    5 uA        0.0027 uA    0.0021 uA    0.0071 uA    schematic, extracted core
-Loop phase margin (raloop)          60 deg      74.3 deg     75.6 deg     73.2 deg     extracted core
-Bias wake-up (biaswake)             2 us        0.25 us      0.27 us      0.25 us      extracted core
-vin disturbance (vingate)           0.5 mV      0.094 mV     0.102 mV     0.091 mV     schematic
-Comparator 1 offset, 40 seeds       10 mV       --           4.62 mV      --           schematic
-Comparator 1 design gate, 40 seeds  6 mV        --           4.62 mV      --           schematic
-Comparator 1 offset, no mismatch    1 mV        0.11 mV      0.39 mV      0.30 mV      schematic
-Comparator 1 noise, 3 sigma         1.5 mV      0.58 mV      0.49 mV      0.69 mV      estimate from .noise
-Amplifier noise, rms at the input   0.10 mV     0.085 mV     0.075 mV     0.099 mV     estimate from .noise
-Strobe count, slip (conv8)          5 ns        0.71 ns      0.92 ns      0.60 ns      schematic, extracted core
-SNDR, worst of 20 seeds (model)     56 dB       60.45 dB     60.56 dB     60.24 dB     model
-DNL, worst of 20 seeds (model)      0.7 LSB     0.25 LSB     0.36 LSB     0.32 LSB     model (stretch)
-Model against transistors (model)   1 LSB       1 LSB        1 LSB        1 LSB        model, schematic
-1 MS/s conversion (fast8)           1.5 LSB     0.72 LSB     --           --           schematic (stretch)
-==================================  ==========  ===========  ===========  ===========  ===========================
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 12 12 12 14
 
-The comparator 1 offset with mismatch is \|mean\| + 3 sigma at trial code
-11100 (4.55 mV at 00001), and without mismatch the larger of the two codes.
-The sequencer rows hold at one corner, in the same run: the bench and the
-reset test in Icarus give 0 failures and 0 unknown outputs, and the flow at
-32 MHz over its slow and fast libraries with a 5 % derate gives a setup
-slack of 0.619 ns, a hold slack of 0.202 ns and no violation.
+   * - Row (bench)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - DC linearity (conv8)
+     - 1.5 LSB
+     - 0.36 LSB
+     - 0.43 LSB
+     - 0.50 LSB
+     - transistors
+   * - Decision levels (dec8)
+     - 1.5 LSB
+     - 0.30 LSB
+     - --
+     - --
+     - transistors
+   * - Residue error, 250 mV steps (rastep)
+     - 1.9 mV
+     - 0.34 mV
+     - 0.45 mV
+     - 0.31 mV
+     - transistors
+   * - Stage-1 path gap at 48 LSB (levels48)
+     - 0.25 LSB
+     - 0
+     - 0
+     - 0
+     - transistors
+   * - Stage-1 path gap at 528 LSB (levels528)
+     - 0.25 LSB
+     - 0
+     - 0.125 LSB
+     - 0.125 LSB
+     - transistors
+   * - Wake-up conversion (wake)
+     - 1.5 LSB
+     - 0.46 LSB
+     - 0.56 LSB
+     - 0.59 LSB
+     - transistors
+   * - Wake-up conversion, short power-downs (wake_short)
+     - 1.5 LSB
+     - 0.46 LSB
+     - 0.51 LSB
+     - 0.48 LSB
+     - transistors
+   * - Codes lost at power-down (wake, wake_short)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - transistors
+   * - Redundancy, 13.5 codes (redund)
+     - 1.5 LSB
+     - 0.02 LSB
+     - 0.00 LSB
+     - 0.52 LSB
+     - transistors
+   * - Analog power (conv8)
+     - 0.8 mW
+     - 0.108 mW
+     - 0.095 mW
+     - 0.122 mW
+     - transistors
+   * - Power-down current, 85 C (pdcur)
+     - 5 uA
+     - 0.0029 uA
+     - 0.0023 uA
+     - 0.0069 uA
+     - transistors
+   * - Loop phase margin (raloop)
+     - 60 deg
+     - 73.5 deg
+     - 73.4 deg
+     - 72.5 deg
+     - transistors
+   * - Bias wake-up (biaswake)
+     - 2 us
+     - 0.21 us
+     - 0.23 us
+     - 0.21 us
+     - transistors
+   * - vin disturbance (vingate)
+     - 0.5 mV
+     - 0.094 mV
+     - 0.102 mV
+     - 0.091 mV
+     - transistors
+   * - Comparator 1 offset, 40 seeds (c1off)
+     - 10 mV
+     - --
+     - 4.11 mV
+     - --
+     - transistors
+   * - Comparator 1 design gate, 40 seeds, codes 11111 and 00001
+     - 6 mV
+     - --
+     - 4.11 mV, 4.01 mV
+     - --
+     - transistors
+   * - Comparator 1 offset without mismatch, codes 11111 and 00001
+     - 1 mV
+     - 0.08 mV, 0.36 mV
+     - 0.51 mV, -0.23 mV
+     - -0.12 mV, 0.56 mV
+     - transistors
+   * - Comparator 1 noise, 3 sigma (c1noise)
+     - 1.5 mV
+     - 0.53 mV
+     - 0.45 mV
+     - 0.62 mV
+     - estimate from .noise
+   * - Amplifier noise, rms at the input (ranoise)
+     - 0.10 mV
+     - 0.078 mV
+     - 0.065 mV
+     - 0.094 mV
+     - estimate from .noise
+   * - Strobe slip, stage 1 and stage 2 (conv8)
+     - 5 ns
+     - 0.73 ns, 0.70 ns
+     - 0.96 ns, 0.92 ns
+     - 0.62 ns, 0.60 ns
+     - transistors
+   * - SNDR, worst of 20 seeds (model)
+     - 56 dB
+     - 60.61 dB
+     - 60.67 dB
+     - 60.44 dB
+     - model
+   * - SNDR with CDAC1 alone, worst of 20 seeds (cdac1model)
+     - 56 dB
+     - 60.86 dB
+     - 60.86 dB
+     - 60.82 dB
+     - model
+   * - DNL, worst of 20 seeds (model)
+     - 0.7 LSB
+     - 0.32 LSB
+     - 0.36 LSB
+     - 0.31 LSB
+     - model (stretch)
+   * - Model against transistors (model)
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - model, transistors
+   * - 1 MS/s conversion (fast8)
+     - 1.5 LSB
+     - 0.51 LSB
+     - --
+     - --
+     - transistors (stretch)
+
+The path gaps are resolved to the bench's 1/8 LSB step. The comparator 1
+offset with mismatch is \|mean\| + 3 sigma at trial code 11111, and the
+design gate holds it at both codes. The analog power row is judged at tt
+only. The sequencer rows hold at one corner, in the same run: the bench
+and the reset test in Icarus give 0 failures and 0 unknown outputs, and the
+flow at 32 MHz over its slow and fast libraries with a 5 % derate gives a
+setup slack of 0.572 ns, a hold slack of 0.195 ns and no violation.
 
 5.1 Power by pin
 ----------------
@@ -158,46 +295,50 @@ level, so their power is not included. No limit applies to vddd.
 Pin       Converting, tt      Converting,         Converting,         Power-down at 85 C,
                               ss_cold             ff_hot              tt / ss_cold / ff_hot
 ========  ==================  ==================  ==================  ===========================
-vdda      28.5 uA             27.3 uA             29.5 uA             2.3 / 1.7 / 6.3 nA
-vref      0.71 uA             0.82 uA             0.61 uA             0.09 / 0.15 / 0.29 nA
-vcm       0.007 uA            0.009 uA            0.005 uA            0.19 / 0.21 / 0.18 nA
-ibias     9.97 uA             9.92 uA             10.0 uA             0.11 / 0.04 / 0.37 nA
-vddd      0.46 uA (0.84 uW)   0.39 uA (0.64 uW)   0.58 uA (1.15 uW)   1.6 / 1.2 / 5.2 nA
+vdda      49.9 uA             48.0 uA             51.4 uA             2.3 / 1.8 / 6.1 nA
+vref      0.72 uA             0.83 uA             0.62 uA             0.13 / 0.17 / 0.16 nA
+vcm       0.007 uA            0.009 uA            0.005 uA            0.32 / 0.38 / 0.26 nA
+ibias     9.96 uA             9.91 uA             10.0 uA             0.11 / 0.04 / 0.37 nA
+vddd      0.56 uA (1.00 uW)   0.47 uA (0.77 uW)   0.68 uA (1.35 uW)   1.6 / 1.2 / 5.2 nA
 ========  ==================  ==================  ==================  ===========================
 
-The analog power (vdda, vref, vcm and ibias) is 0.070 mW at tt, 0.061 mW at
-ss_cold and 0.079 mW at ff_hot, and the analog power-down current is
-0.0027, 0.0021 and 0.0071 uA at 85 C.
+The analog power (vdda, vref, vcm and ibias) is 0.108 mW at tt, 0.095 mW at
+ss_cold and 0.122 mW at ff_hot, and the analog power-down current is
+0.0029, 0.0023 and 0.0069 uA at 85 C.
 
 5.2 Noise and offset of comparator 1
 ------------------------------------
 
 Devices are silent in transient simulation, so the noise figures below are
 estimates from .noise at the operating point of each phase, from c1noise
-and ranoise in the same run.
+and ranoise in the same run. The amplifier figure is the sum of three
+terms: the amplification, weighted by the sampling function of the reset
+release and CDAC2's sample; the noise frozen on the top plates at the
+CDAC1 sample; and the noise frozen on the summing node when C_f is reset.
 
 =====================================================  ==========  ==========  ==========
 Figure                                                 tt          ss_cold     ff_hot
 =====================================================  ==========  ==========  ==========
-Comparator 1 input noise, 3 sigma, at the top plates   0.58 mV     0.49 mV     0.69 mV
-Amplifier noise in amplification, rms, at the input    0.085 mV    0.075 mV    0.099 mV
-Comparator 1 offset without mismatch, code 11100       -0.09 mV    0.27 mV     -0.28 mV
-Comparator 1 offset without mismatch, code 00001       0.11 mV     -0.39 mV    0.30 mV
+Comparator 1 input noise, 3 sigma, at the top plates   0.53 mV     0.45 mV     0.62 mV
+Amplifier noise, rms, at the output                    0.62 mV     0.51 mV     0.77 mV
+Amplifier noise, rms, at the input                     0.078 mV    0.065 mV    0.094 mV
+Comparator 1 offset without mismatch, code 11111       0.08 mV     0.51 mV     -0.12 mV
+Comparator 1 offset without mismatch, code 00001       0.36 mV     -0.23 mV    0.56 mV
 =====================================================  ==========  ==========  ==========
 
-Over 40 fixed mismatch seeds at ss_cold, comparator 1 driven from the real
-CDAC1 has \|mean\| + 3 sigma of 4.62 mV at trial code 11100 and 4.55 mV at
-trial code 00001.
+Over 40 fixed mismatch seeds at ss_cold, comparator 1 on its extraction,
+driven from the real CDAC1, has \|mean\| + 3 sigma of 4.11 mV at trial code
+11111 and 4.01 mV at trial code 00001.
 
 The code error of conv8 at each corner is shown below (``make plots``).
 
 .. image:: plots/conv8_error.png
 
-Two frames at tt (``make plots``) show the sampling, the five stage-1
-decisions, the amplification and the stage-2 conversion, with the extracted
-amplifier core. In frame 1 (718.2 LSB, 1.8 LSB below the stage-1 level at
-720) comparator 1 resolves D1 = 21, the amplifier settles about 110 mV above
-vcm, and the code is 717.
+Two frames at tt (``make plots``, the extracted amplifier core and
+comparator 1) show the sampling, the five stage-1 decisions, the
+amplification and the stage-2 conversion. In frame 1 (718.2 LSB, 1.8 LSB
+below the stage-1 level at 720) comparator 1 resolves D1 = 21, the
+amplifier settles about 95 mV above vcm, and the code is 716.
 
 .. image:: plots/frame_tt.png
 
@@ -205,41 +346,84 @@ vcm, and the code is 717.
 ---------
 
 The model (colsar/model.py) converts sample by sample with the CDAC1 group
-weights, comparator offsets and noise, the residue gain and zero, the CDAC2
-levels and kT/C. Its bench takes every parameter from block runs at the
-same corner on the same netlists, draws unit and pair mismatch from the
-kit's coefficients over 20 fixed seeds, and also converts the conv8 inputs
-on transistors. The table gives its parameters in the same run.
+weights, comparator offsets and noise, the residue gains and zero, the
+stage-2 trip offset over the trial codes, the CDAC2 levels and kT/C. Its
+bench takes every parameter from block runs at the same corner on the same
+netlists, the offset spreads from short mismatch runs (c1off on four seeds
+at both trial codes, raoffset on eight, each taken at its upper 95 %
+confidence bound), draws unit and pair mismatch over 20 fixed seeds, and
+also converts the conv8 inputs on transistors. The table gives its
+parameters in the same run.
 
-============================================  ==========  ==========  ==========
-Parameter (block run)                         tt          ss_cold     ff_hot
-============================================  ==========  ==========  ==========
-Top-plate capacitance (c1caps)                1892 fF     2159 fF     1650 fF
-Sampled share of it (c1caps)                  0.897       0.909       0.882
-Residue gain, input to output (rastep)        7.992       7.967       7.973
-Output at zero residue, from 0.75 vref        -13.2 mV    -8.0 mV     -20.0 mV
-Stage-2 trip offset at the output (s2off)     -9.1 mV     -11.9 mV    -8.6 mV
-Comparator 1 offset, no mismatch (c1off)      0.01 mV     -0.06 mV    0.01 mV
-Comparator 1 offset sigma (kit coefficient)   1.12 mV     1.12 mV     1.12 mV
-Comparator 1 noise, rms (c1noise)             0.19 mV     0.16 mV     0.23 mV
-Amplifier output noise, rms (ranoise)         0.68 mV     0.58 mV     0.81 mV
-============================================  ==========  ==========  ==========
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter (block run)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Top-plate capacitance (c1caps)
+     - 1900 fF
+     - 2166 fF
+     - 1657 fF
+   * - Sampled share of it (c1caps)
+     - 0.893
+     - 0.906
+     - 0.878
+   * - Residue gain below and above zero (rastep)
+     - 8.010, 7.989
+     - 7.999, 7.986
+     - 7.999, 7.990
+   * - Output at zero residue, from 0.75 vref (rastep)
+     - -16.3 mV
+     - -10.4 mV
+     - -23.4 mV
+   * - Stage-2 trip offset at the output, trial codes 000001 and 111111 (s2off)
+     - -2.18, -2.22 mV
+     - -1.94, -2.45 mV
+     - -3.13, -2.99 mV
+   * - Comparator 1 offset, no mismatch, mean of both codes (c1off)
+     - 0.22 mV
+     - 0.14 mV
+     - 0.22 mV
+   * - Comparator 1 offset sigma (c1off, 4 seeds)
+     - 1.93 mV
+     - 1.84 mV
+     - 1.91 mV
+   * - Comparator 2 offset sigma (comparator 1's, by pair area)
+     - 2.73 mV
+     - 2.60 mV
+     - 2.70 mV
+   * - Amplifier offset sigma (raoffset, 8 seeds)
+     - 2.76 mV
+     - 2.75 mV
+     - 2.77 mV
+   * - Comparator 1 noise, rms (c1noise)
+     - 0.18 mV
+     - 0.15 mV
+     - 0.21 mV
+   * - Amplifier output noise, rms (ranoise)
+     - 0.62 mV
+     - 0.51 mV
+     - 0.77 mV
 
 At ff_hot, the corner of the lowest SNDR, the spectrum of the worst seed
-(seed 7, 60.24 dB, drawn by ``make plots`` from the run's model records)
-shows a noise floor near -95 dB a bin (median), with the third and fifth
-harmonics (bins 1003 and 1059, folded) at -75 and -76 dB below the signal.
-Its DNL and INL come from a ramp of 2^20 samples. The INL shows the
-sawtooth of the interstage gain (0.3 % low at ff_hot) across the 31
-stage-1 segments.
+(seed 17, 60.44 dB, drawn by ``make plots`` from the run's model records)
+shows a noise floor near -95 dB a bin (median), with the fifth and third
+harmonics (bins 1059 and 1003, folded) at -76 and -83 dB below the signal.
+Its DNL and INL come from a ramp of 2^20 samples that passes each end of
+the range by 16 LSB. The residue gain lies within 0.12 % of 8 at ff_hot, so
+the steps of up to 0.2 LSB in the INL at the stage-1 levels come mostly
+from the seed's CDAC1 unit mismatch.
 
 .. image:: plots/model_spectrum.png
 
 .. image:: plots/model_dnl_inl.png
 
 Without mismatch or noise the model gives the transistor code on 7 of the
-8 conv8 inputs at tt and ss_cold and on 5 at ff_hot, and is one code away
-on the others.
+8 conv8 inputs at tt, 6 at ss_cold and 5 at ff_hot, and is one code away on
+the others.
 
 6. Sequencer
 ============
@@ -331,6 +515,8 @@ finds no DRC error in KLayout's or Magic's rules and an LVS match through
 netgen; the capacitance-only extraction holds 99 fF in all, with 7.83 and
 7.84 fF on inp and inn and 7.27 and 7.19 fF on the pair's drains. On the
 extraction, comparator 1 alone behind the real CDAC1 (c1off without
-mismatch) has a systematic offset of {C1OFF}.
+mismatch) has a systematic offset of 0.11, 0.49 and -0.08 mV at trial code
+11111 and 0.33, -0.23 and 0.56 mV at 00001 (tt, ss_cold, ff_hot), in the
+same run.
 
 .. image:: plots/comp1_layout.png

@@ -44,9 +44,9 @@ the extracted core, the runs took 128 to 145 s (conv8), 119 to 135 s
 (redund, 18.3 us), 289 to 331 s (wake, now 59.9 us with one 20.6 us
 power-down), 41 to 46 s (rastep) and 79 to 89 s for each c1off sample
 (24 transients of 153 ns behind the real CDAC1 at a 50 ps step; 25 to 31 s
-at the 200 ps step of section 2.6). Every run
-stays well inside 15 minutes of one thread. The time of the whole sign-off
-run is given in section 9.
+at the 200 ps step of section 2.6). On commit 50927e1 the longest run is
+wake at 503 to 537 s. Every run stays well inside 15 minutes of one thread.
+The time of the whole sign-off run is given in section 9.
 
 2. Simulation set-up
 ====================
@@ -921,6 +921,25 @@ offsets by at most 14 uV, and the model's worst SNDR stayed at 60.24 dB
 (ff_hot). All four planted faults were caught again, with the same
 figures as on dacd960 (33.8 to 34.0 dB, -15.9 to -19.2 mV, 3227 failures,
 and the layout fault in resamp.toml's LVS).
+
+On commit 50927e1, with comparator 1 drawn, the levels, wake_short and
+raoffset benches and the model's mismatch runs, ``.ci/run`` on a clean
+clone took 24 min 6 s on 8 cores: colsar.toml 1387 s (rows 1306 s, the
+three faults 80 s), comp1.toml 44 s and resamp.toml 6 s. conv8 took 139 to
+148 s a run, against 128 to 145 s on 1132e82, so the machine was of about
+the same speed. The rows cost about 3 hours of CPU in all; the longest
+runs were wake (503 to 537 s), levels48 and levels528 (318 to 391 s),
+wake_short (289 to 320 s), dec8 (271 s) and the model bench (252 to 275 s
+a corner with four block runs at a time, 2431 s of CPU over the three
+corners, of which its own conv8 is about 450 s). The 43 c1off runs took
+29 to 38 s each. Three choices keep the run within 30 minutes: the CDAC1
+fault is entered against cdac1model, which runs c1caps and the model alone
+(1 to 2 s a corner) in place of the whole model bench; the model's
+comparator-1 spread comes from four c1off seeds at both codes; and the
+stage-1 path gap is split into one bench a level, so that no run holds
+both sweeps. The CI run of commit 5ff532e, before the C_f trim, took
+55 min 30 s and failed residue_settling and levels48; its machine's speed
+was not recorded.
 
 10. Model
 =========

@@ -27,51 +27,61 @@ power-down sequence.
 The table gives each row of the specification and of the project's own
 configuration, with the worst figure over the corners from
 `signoff run signoff/colsar.toml` in `.ci/run` on a clean clone of commit
-1132e82 (SIGNOFF PASS) at tt (1.80 V, 27 C),
+50927e1 (SIGNOFF PASS) at tt (1.80 V, 27 C),
 ss_cold (ss, 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
-res and cap low). The residue amplifier core is drawn, and every bench that
-holds it simulates its extraction (capacitance only). The other blocks are
+res and cap low). The residue amplifier core and comparator 1 are drawn, and
+every bench that holds either of them simulates its extraction (capacitance
+only). CDAC1 with C_h, CDAC2, comparator 2 and the switch drivers are
 schematics with estimated wire loads. signoff's table labels every row of
 `colsar.toml` "on the schematic", because those blocks share each bench with
-the extracted core. Rows that are not met or not built yet would be listed
+the extracted ones. Rows that are not met or not built yet would be listed
 in `signoff/pending`, which CI prints; it lists none. The estimates from
 .noise are marked.
 
 | Row | Bench | Limit | Worst figure (corner) | Source |
 |---|---|---|---|---|
-| DC linearity, 8 inputs | conv8 | 1.5 LSB | 0.51 LSB (tt) | schematic, extracted amplifier core |
-| Residue error, 250 mV steps | rastep | 1.9 mV | 0.94 mV (ss_cold) | extracted amplifier core, schematic loads |
-| Comparator 1 offset, 40 seeds, trial code 11100 | c1off | 10 mV | 4.62 mV (ss_cold) | schematic, driven from the real CDAC1 |
-| Conversion 2 us after pd release | wake | 1.5 LSB | 0.67 LSB (ss_cold) | schematic, extracted amplifier core |
-| Power-down current at 85 C | pdcur | 5 uA | 0.0071 uA (ff_hot) | schematic, extracted amplifier core |
-| Analog power at 500 kS/s | conv8 | 0.8 mW | 0.070 mW (tt) | schematic, extracted amplifier core |
-| Main function, stage-1 levels | dec8 | 1.5 LSB | 0.30 LSB (tt) | schematic, extracted amplifier core |
-| Amplifier loop phase margin | raloop | 60 deg | 73.2 deg (ff_hot) | extracted amplifier core |
-| Bias wake-up | biaswake | 2 us | 0.27 us (ss_cold) | extracted amplifier core |
-| Last code before power-down delivered | wake | 0 lost | 0 (all) | schematic, extracted amplifier core |
-| vin pin disturbance during conversion | vingate | 0.5 mV | 0.10 mV (ss_cold) | schematic |
-| Redundancy, stage 1 forced 13.5 codes wrong | redund | 1.5 LSB | 1.02 LSB (ss_cold) | schematic, extracted amplifier core |
-| Comparator 1 design gate, 40 seeds, both codes | c1off | 6 mV | 4.62 mV (ss_cold) | schematic |
-| Comparator 1 systematic offset, both codes | c1off | 1 mV | 0.39 mV (ss_cold) | schematic |
-| Comparator 1 noise, 3 sigma | c1noise | 1.5 mV | 0.69 mV (ff_hot) | estimate from .noise, schematic |
-| Amplifier noise at the input, rms | ranoise | 0.10 mV | 0.099 mV (ff_hot) | estimate from .noise, extracted amplifier core |
-| 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.72 LSB (tt) | schematic, extracted amplifier core |
-| Comparator strobes counted at their buffers | conv8 | 5 ns slip | 0.92 ns (ss_cold) | schematic, extracted amplifier core |
-| SNDR, 4096 points, -0.5 dBFS, worst of 20 seeds | model | 56 dB | 60.24 dB (ff_hot) | model, parameters from block runs |
+| DC linearity, 8 inputs | conv8 | 1.5 LSB | 0.50 LSB (ff_hot) | transistors |
+| Residue error, worse of two 250 mV steps against the zero-residue frame | rastep | 1.9 mV | 0.45 mV (ss_cold) | transistors |
+| Comparator 1 offset, 40 seeds, trial code 11111 | c1off | 10 mV | 4.11 mV (ss_cold) | transistors, driven from the real CDAC1 |
+| Conversion 2 us after pd release, against the settled frames' line | wake | 1.5 LSB | 0.59 LSB (ff_hot) | transistors |
+| Power-down current at 85 C | pdcur | 5 uA | 0.0069 uA (ff_hot) | transistors |
+| Analog power at 500 kS/s | conv8 | 0.8 mW | 0.108 mW (tt) | transistors |
+| Main function, stage-1 levels | dec8 | 1.5 LSB | 0.30 LSB (tt) | transistors |
+| Amplifier loop phase margin | raloop | 60 deg | 72.5 deg (ff_hot) | transistors |
+| Bias wake-up | biaswake | 2 us | 0.23 us (ss_cold) | transistors |
+| Last code before power-down delivered | wake | 0 lost | 0 (all) | transistors |
+| Last code before short power-downs delivered | wake_short | 0 lost | 0 (all) | transistors |
+| Conversion after the reset and five short power-downs | wake_short | 1.5 LSB | 0.51 LSB (ss_cold) | transistors |
+| vin pin disturbance during conversion | vingate | 0.5 mV | 0.10 mV (ss_cold) | transistors |
+| Redundancy, stage 1 forced 13.5 codes wrong | redund | 1.5 LSB | 0.52 LSB (ff_hot) | transistors |
+| Stage-1 path gap at 48 LSB, 1/8 LSB steps | levels48 | 0.25 LSB | 0 (all) | transistors |
+| Stage-1 path gap at 528 LSB, 1/8 LSB steps | levels528 | 0.25 LSB | 0.125 LSB (ss_cold, ff_hot) | transistors |
+| Comparator 1 design gate, 40 seeds, both codes | c1off | 6 mV | 4.11 mV (ss_cold) | transistors |
+| Comparator 1 systematic offset, both codes | c1off | 1 mV | 0.56 mV (ff_hot) | transistors |
+| Comparator 1 noise, 3 sigma | c1noise | 1.5 mV | 0.62 mV (ff_hot) | estimate from .noise |
+| Amplifier noise at the input, rms, with its sampling instants | ranoise | 0.10 mV | 0.094 mV (ff_hot) | estimate from .noise |
+| 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.51 LSB (tt) | transistors |
+| Comparator strobes counted at their buffers | conv8 | 5 ns slip | 0.96 ns (ss_cold) | transistors |
+| SNDR, 4096 points, -0.5 dBFS, worst of 20 seeds | model | 56 dB | 60.44 dB (ff_hot) | model, parameters from block runs |
+| SNDR with CDAC1 as simulated and the other blocks ideal | cdac1model | 56 dB | 60.82 dB (ff_hot) | model, CDAC1 from c1caps |
 | DNL, worst of 20 seeds (stretch) | model | 0.7 LSB | 0.36 LSB (ss_cold) | model, parameters from block runs |
-| Model against transistors, 8 inputs | model | 1 LSB | 1 LSB (all) | model and schematic |
+| Model against transistors, 8 inputs | model | 1 LSB | 1 LSB (all) | model and transistors |
 | Sequencer bench failures, 16 and 32 MHz | logic | 0 | 0 | RTL, Icarus |
 | Outputs unknown after reset | logic | 0 | 0 | RTL, Icarus |
-| Flow setup and hold slack, 32 MHz, 5 % derate | flow | 0 ns | 0.619 ns, 0.202 ns | OpenROAD, sky130hd slow and fast |
+| Flow setup and hold slack, 32 MHz, 5 % derate | flow | 0 ns | 0.572 ns, 0.195 ns | OpenROAD, sky130hd slow and fast |
 | Flow violations (routing, antenna, slew, capacitance) | flow | 0 | 0 | OpenROAD, sky130hd |
 
 `signoff run signoff/resamp.toml` passes on the same commit: no DRC error in
 KLayout's or Magic's rules, an LVS match through netgen, and a loop phase
-margin of at least 73.2 deg (ff_hot) on the extraction. The drawn core is
-38.6 um wide and 78.2 um high (3017 um2). `.ci/run` on a clean clone took
-18 min 55 s on 8 cores. All four planted faults are caught: comparator 1's
-pair, the CDAC1 MSB group in the model, the sequencer's stage-1 timing and
-the layout's input pair.
+margin of at least 72.5 deg (ff_hot) on the extraction. The drawn core is
+38.6 um wide and 106.2 um high (4093 um2). `signoff run signoff/comp1.toml`
+passes too: no DRC error, an LVS match, and a systematic offset of comparator
+1 alone behind the real CDAC1 of at most 0.56 mV (ff_hot) on its extraction;
+it is 37.4 um wide and 21.3 um high (796 um2). `.ci/run` on a clean clone
+took 24 min 6 s on 8 cores. All four planted faults are caught: comparator
+1's pair, in its schematic and layout alike (-14.1 mV of systematic offset
+at ss_cold); the CDAC1 MSB group in the model (33.8 dB); the sequencer's
+stage-1 timing (3227 failures); and the amplifier layout's input pair (LVS).
 
 The datasheet (doc/datasheet.rst) has the pins, the frame timing and the
 figures, doc/design_review.rst the review findings and doc/design_notes.rst
@@ -89,8 +99,8 @@ make logic      # runs the sequencer bench and the reset test in Icarus
 make flow       # takes the sequencer through the OpenROAD flow at 32 MHz
 ```
 
-`make signoff` runs the whole sign-off of both configurations (about
-19 minutes on 8 cores), and `.ci/run` does what CI does. `make mismatch` and
+`make signoff` runs the whole sign-off of the three configurations (about
+24 minutes on 8 cores), and `.ci/run` does what CI does. `make mismatch` and
 `make crossings` run the recorded sweeps of doc/design_notes.rst (about 20
 and 5 minutes on 8 cores).
 
