@@ -14,7 +14,7 @@ offset, switch injection and comparator kickback are common mode. C_h is a
 copy of the CDAC1 array whose groups reach their rails through copies of the
 reference switches, so both comparator inputs see the same source impedance
 during a decision. The
-residue is amplified by C_DAC1/C_f = 8 onto a 128-unit second DAC with a
+residue is amplified by 8 (C_DAC1 over C_f with its wiring) onto a 128-unit second DAC with a
 0.5 V span and converted by a 6-bit SAR loop. One bit is redundant and a
 half-unit offset in CDAC1 makes the output a plain sum, D = 32 D1 + D2,
 saturated to 0..1023.
@@ -492,8 +492,8 @@ bias diodes, sources and mirror are interdigitated rows of identical units
 with end dummies, and the 28 MIM units sit in one array of 54 positions,
 with C_f in the middle, the load units above it and dummies around. The
 four C_f units are drawn 4.97 um wide against 5 um for the others, so that
-the 0.70 fF of sum-out wiring leaves the closed-loop gain at C_DAC1/C_f
-(design notes, section 5.10). ``signoff run signoff/resamp.toml`` finds no
+with the 0.70 fF of sum-out wiring and the finite loop gain the residue
+steps keep the ratio of 8 (design notes, section 5.10). ``signoff run signoff/resamp.toml`` finds no
 DRC error in KLayout's or Magic's rules and an LVS match through netgen;
 the capacitance-only extraction holds 29 fF on sum and 69 fF on out, MIM
 fringe included. The picture below is made from the GDS by

@@ -793,9 +793,9 @@ voltages are negligible.
 corners of the project configuration sweeps/crossings.toml that pair process,
 supply, temperature and passives unlike the sign-off corners:
 ss_cold_rc_low (ss, 1.62 V, -20 C, res and cap low) and ff_hot_low_supply
-(ff, 1.62 V, 85 C, res and cap high). The resamp core is extracted, the
-other blocks are schematics. The table gives the run on the commit that
-carries these notes.
+(ff, 1.62 V, 85 C, res and cap high). The resamp core and comparator 1 are
+extracted, the other blocks are schematics. The table gives the run on a
+clean clone of commit 50927e1.
 
 .. list-table::
    :header-rows: 1
@@ -805,44 +805,48 @@ carries these notes.
      - ff_hot_low_supply
      - Limit or gate
    * - c1off (offset_mv, offset_low_mv), nominal
-     - 0.25, -0.36 mV
-     - -0.36, 0.40 mV
-     - 6 mV with mismatch
+     - 0.48, -0.13 mV
+     - -0.27, 0.61 mV
+     - 1 mV without mismatch
    * - comp_check (c1_errors, c2_errors)
      - 0, 0
      - 0, 0
      - 0
    * - comp_check (c1_t_decide_ns, c2_t_decide_ns)
-     - 11.4, 7.4 ns
-     - 7.5, 4.2 ns
+     - 15.8, 7.4 ns
+     - 10.1, 4.2 ns
      - 31 ns strobe
    * - vingate (dv_mv)
      - 0.10 mV
      - 0.096 mV
      - 0.5 mV
    * - raloop (pm_deg)
-     - 70.9 deg
-     - 75.9 deg
+     - 67.8 deg
+     - 75.1 deg
      - 60 deg
    * - biaswake (settle_us)
+     - 0.21 us
      - 0.25 us
-     - 0.28 us
      - 2 us
    * - rastep (err_mv)
-     - 0.74 mV
-     - 1.68 mV
+     - 0.20 mV
+     - 1.43 mV
      - 1.9 mV
    * - conv8 (err_lsb, power_mw)
-     - 0.43 LSB, 0.061 mW
-     - 0.43 LSB, 0.063 mW
+     - 0.50 LSB, 0.094 mW
+     - 0.41 LSB, 0.097 mW
      - 1.5 LSB, 0.8 mW
 
 Every block works at both crossings. The residue error at
-ff_hot_low_supply is the closest to its limit (88 %). At 85 C the weakly
-inverted input pair has about 16 % less transconductance than at 27 C, and
-cap high adds load, so the loop crosses at 2.28 MHz in amplification
-against 2.69 MHz at ff_hot, and the steps settle less completely. No block
-was mended, and no row was added.
+ff_hot_low_supply is the closest to its limit (75 %): at 85 C and 1.62 V
+the weakly inverted input pair has less transconductance and the PMOS
+cascodes less headroom at the top of the swing, and cap high adds load, so
+both steps come out short (0.87 and 1.43 mV) where the sign-off corners,
+for which the C_f trim of section 5.10 was set, read within 0.45 mV.
+Comparator 1 decides 4.4 ns later at ss_cold_rc_low than on the commit of
+the previous table, as its tail now starts each strobe from vdd
+(section 6.6), still within half of its 31 ns strobe. No block was mended,
+and no row was added.
 
 8.2 Whole converter with mismatch
 ---------------------------------

@@ -4,8 +4,8 @@ colsar is a 10-bit, 500 kS/s two-stage pipelined SAR ADC hard macro on SKY130
 (sky130A) for one column of a column-parallel CMOS image sensor. A 5-bit first
 stage samples the single-ended input (0 to 1.0 V, from the column's CDS stage)
 on its capacitive DAC and resolves the coarse code against a reference array
-sampled at the same instant. A half-gain residue amplifier (closed-loop gain
-C_DAC1/C_f = 8) moves the residue onto the 6-bit second stage, whose DAC spans
+sampled at the same instant. A half-gain residue amplifier (closed-loop gain 8,
+C_DAC1 over C_f and its wiring) moves the residue onto the 6-bit second stage, whose DAC spans
 0.5 V, so the interstage gain is 16 with half the amplifier swing. One bit is
 redundant, and a half-LSB offset in the first DAC makes the correction a plain
 sum, D = 32 D1 + D2. The macro powers down during line blanking and wakes in
