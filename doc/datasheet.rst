@@ -468,13 +468,14 @@ libraries with a 5 % derate, into a strip 44.2 um wide and 239.4 um high.
 ====================
 
 Offsets are untrimmed. With an exact half-unit, 0 V converts to code 0 plus
-the offset of the amplifier and comparator 2, which can be negative and then
-clips the lowest codes. The CDS stage must hold the black level above 0 V.
-The offset error of conv8 (the fitted offset less the -0.5 LSB of an ideal
-quantiser, no mismatch) is -0.04 LSB at tt, +0.35 LSB at ss_cold and
--0.89 LSB at ff_hot, so at ff_hot inputs below about 0.9 LSB read 0. Over
-ten fixed mismatch seeds at ss_cold and ff_hot (``make mismatch``, dec8 and
-redund) it spans -1.96 to +2.0 LSB.
+the offset of the amplifier and comparator 2, which is negative and clips
+the lowest codes, and the top codes then need an input above 1.0 V. The
+CDS stage must hold the black level above 0 V. The offset error of conv8
+(the fitted offset less the -0.5 LSB of an ideal quantiser, no mismatch) is
+-1.65 LSB at tt, -0.55 LSB at ss_cold and -2.23 LSB at ff_hot, so at ff_hot
+inputs below about 2.2 LSB read 0. Over ten fixed mismatch seeds at ss_cold
+and ff_hot (``make mismatch``, dec8 and redund on commit 50927e1) it spans
+-3.0 to +0.04 LSB.
 The bench models the CDS stage as 10 kOhm with 0.5 pF, and the sampling
 settles through it in the 8 tracking clocks.
 

@@ -854,9 +854,9 @@ and no row was added.
 ``make mismatch`` runs dec8 and redund at ss_cold and ff_hot, each nominal
 and with the ten fixed mismatch seeds 1 to 10 (``signoff sim
 signoff/colsar.toml dec8 redund --corner ss_cold,ff_hot --samples 10``),
-with the extracted amplifier core and the other blocks as schematics. The
-table gives err_lsb for the nominal run and the ten seeds, on the commit
-that carries these notes.
+with the extracted amplifier core and comparator 1 and the other blocks as
+schematics. The table gives err_lsb for the nominal run and the ten seeds,
+from a run on a clean clone of commit 50927e1 (20 min 44 s on 6 jobs).
 
 .. list-table::
    :header-rows: 1
@@ -868,29 +868,32 @@ that carries these notes.
      - Fitted offset, seeds
    * - dec8
      - ss_cold
-     - 0.50
-     - 0.20 to 0.59
-     - -0.46 to +1.50 LSB
+     - 0.20
+     - 0.20 to 0.51
+     - -2.00 to -0.46 LSB
    * - dec8
      - ff_hot
-     - 0.20
-     - 0.30 to 0.51
-     - -2.46 to -0.37 LSB
+     - 0.39
+     - 0.20 to 0.67
+     - -3.50 to -2.00 LSB
    * - redund
      - ss_cold
-     - 1.02
-     - 0.00 to 1.02
-     - -0.98 to +1.02 LSB
-   * - redund
-     - ff_hot
      - 0.00
      - 0.00 to 0.52
-     - -2.44 to -0.50 LSB
+     - -2.09 to -0.50 LSB
+   * - redund
+     - ff_hot
+     - 0.52
+     - 0.00 to 1.00
+     - -3.50 to -1.94 LSB
 
-Every code of every seed lies within 1.5 LSB of its line (1.02 LSB at
-worst, a single code step on the forced frames at ss_cold). No failure was
-met. The fitted offset of the ideal quantiser is -0.5 LSB, so the untrimmed
-offset error ranges from -1.96 to +2.0 LSB over these seeds.
+Every code of every seed lies within 1.5 LSB of its line (1.00 LSB at
+worst, one code step on the forced frames at ff_hot). No failure was met.
+The fitted offset of the ideal quantiser is -0.5 LSB, so the untrimmed
+offset error ranges from -3.0 to +0.04 LSB over these seeds. It moved
+about 1.5 LSB down from the earlier run of this sweep with the amplifier
+of section 5.9 and comparator 1's tail hold, which lower the output at
+zero residue (rastep's zero_mv, -10 to -23 mV at the output).
 
 9. Sign-off run time
 ====================
