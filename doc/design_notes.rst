@@ -890,10 +890,11 @@ from a run on a clean clone of commit 50927e1 (20 min 44 s on 6 jobs).
 Every code of every seed lies within 1.5 LSB of its line (1.00 LSB at
 worst, one code step on the forced frames at ff_hot). No failure was met.
 The fitted offset of the ideal quantiser is -0.5 LSB, so the untrimmed
-offset error ranges from -3.0 to +0.04 LSB over these seeds. It moved
-about 1.5 LSB down from the earlier run of this sweep with the amplifier
-of section 5.9 and comparator 1's tail hold, which lower the output at
-zero residue (rastep's zero_mv, -10 to -23 mV at the output).
+offset error ranges from -3.0 to +0.04 LSB over these seeds, 1 to 2 LSB
+lower than in the earlier run of this sweep, which came before the
+CDAC2 switches of section 4.8, the amplifier of sections 5.9 and 5.10
+and comparator 1's tail hold; the shares of these changes were not
+separated.
 
 9. Sign-off run time
 ====================
