@@ -266,6 +266,8 @@ Y_VSS      = 0.5
 Y_CLK      = 1.15
 Y_TAIL_DEV = 1.6
 Y_TAIL     = 3.9
+Y_HOLD     = 2.0        # tail hold PMOS, right of the tail
+Y_HOLD_VDD = 3.3        # its vdd track
 T_IN       = (4.5, 5.1)
 Y_PAIR     = 6.25
 T_DRAIN    = (9.95, 10.55)
@@ -424,8 +426,8 @@ rect("nsdm", pair_dummy["x"] - 0.125, Y_PAIR - 0.125, 2 * AXIS - pair_dummy["x"]
 # well of its own, with an n-tap beside its source; tail and clk are common to
 # both sides, so it leaves the pair's mirror symmetry as it was. vdd reaches
 # it from the top rail through an m3 trunk past the n side's devices.
-hold_x, hold_y, hold_w = AXIS + 1.5, 2.0, 0.42
-track("vdd.low", 3.3, "vdd")
+hold_x, hold_y, hold_w = AXIS + 1.5, Y_HOLD, 0.42
+track("vdd.low", Y_HOLD_VDD, "vdd")
 hold = island(hold_x, hold_y, hold_w, 0.25, ["tail", "vdd"], ["clk"], {"clk": "bot"},
               {"tail": "tail", "vdd": "vdd.low", "clk": "clk"}, [("clk", ("gate", 0))])
 tap_x = hold["end"] + 0.3
@@ -437,7 +439,7 @@ rect("li", hold["sd"][1] - 0.085, hold_y + hold_w / 2 - 0.085, tap_x + 0.295,
 implant("psdm", [hold], 0.125)
 rect("nsdm", hold["end"] + 0.125, hold_y - 0.125, tap_x + 0.545, hold_y + hold_w + 0.125)
 rect("nwell", hold_x - 0.18, hold_y - 0.21, tap_x + 0.6, hold_y + hold_w + 0.21)
-trunk(AXIS + 12.5, 3.3 - 0.25, Y_VDD + 0.25, "vdd", ["vdd.low", "vdd"])
+trunk(AXIS + 12.5, Y_HOLD_VDD - 0.25, Y_VDD + 0.25, "vdd", ["vdd.low", "vdd"])
 draw_track("vdd.low")
 
 # ---------------------------------------------------------------- tracks, rails and ports
