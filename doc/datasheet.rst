@@ -496,8 +496,8 @@ four C_f units are drawn 4.97 um wide against 5 um for the others, so that
 with the 0.70 fF of sum-out wiring and the finite loop gain the residue
 steps keep the ratio of 8 (design notes, section 5.10). ``signoff run signoff/resamp.toml`` finds no
 DRC error in KLayout's or Magic's rules and an LVS match through netgen;
-the capacitance-only extraction holds 29 fF on sum and 69 fF on out, MIM
-fringe included. The picture below is made from the GDS by
+the capacitance-only extraction of the run of section 5 holds 29 fF on sum
+and 69 fF on out, MIM fringe included. The picture below is made from the GDS by
 ``make layout-plot``.
 
 .. image:: plots/resamp_layout.png
@@ -513,8 +513,8 @@ are drawn for one side and mirrored about the pair's axis, and nets that
 cross the axis swap tracks there. The tail lies on the axis and its hold
 PMOS beside it in a well of its own. ``signoff run signoff/comp1.toml``
 finds no DRC error in KLayout's or Magic's rules and an LVS match through
-netgen; the capacitance-only extraction holds 99 fF in all, with 7.83 and
-7.84 fF on inp and inn and 7.27 and 7.19 fF on the pair's drains. On the
+netgen; the capacitance-only extraction of the run of section 5 holds
+99 fF in all, with 7.83 and 7.84 fF on inp and inn and 7.27 and 7.19 fF on the pair's drains. On the
 extraction, comparator 1 alone behind the real CDAC1 (c1off without
 mismatch) has a systematic offset of 0.11, 0.49 and -0.08 mV at trial code
 11111 and 0.33, -0.23 and 0.56 mV at 00001 (tt, ss_cold, ff_hot), in the

@@ -743,7 +743,11 @@ CDAC2 sample, with two causes.
   is drawn beside the tail in a well of its own (layout/comp1.py), and on
   the extraction it moved the systematic offset at trial code 11111 by
   +52 uV (tt), +1 uV (ss_cold) and +52 uV (ff_hot) and at 00001 by less
-  than 1 uV (``signoff run signoff/comp1.toml`` on commit 2b6db76).
+  than 1 uV (``signoff run signoff/comp1.toml`` on commit 2b6db76). Its
+  first drawing failed DRC in both decks (li.5): the li strap from the
+  source to the well's n-tap was no taller than the tap's licon, so the
+  0.08 um enclosure on two adjacent sides was missing, and the tap now has
+  its own li pad.
 - The first frame after a power-down ran stage 2 at k = 0 to 5 with the
   code that the flush left. That lifted the floating CDAC2 top plate to
   1.1 V, and the top switch dumped its charge into vcm at k = 7 (+3 mV), so

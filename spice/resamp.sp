@@ -77,7 +77,7 @@ xrst_dum   sum      rst_b    sum      vss  sky130_fd_pr__nfet_01v8_lvt W=0.84  L
 * ---------------------------------------------------------------- capacitors
 
 * feedback, four CDAC1 units drawn 0.6 % narrow: the extracted sum-out
-* wiring (0.7 fF, 0.33 %) and the finite loop gain (0.1 to 0.3 %) left the
+* wiring (0.7 fF, 0.33 %) and the finite loop gain (0.1 to 0.4 %) left the
 * residue steps 0.46 to 0.76 % short of C_DAC1 / C_f = 8 (design notes 5.10)
 xcf0       sum      out      sky130_fd_pr__cap_mim_m3_1 W=4.97 L=5 $ C_f = C_DAC1 / 8 less the wiring
 xcf1       sum      out      sky130_fd_pr__cap_mim_m3_1 W=4.97 L=5 $ C_f = C_DAC1 / 8 less the wiring
