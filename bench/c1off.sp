@@ -123,6 +123,8 @@ xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
   let tstrobe = 127n
   let tdecide = 157.75n
   let ncode   = 0
+  let worst_trip = 0
+  let failed  = 0
   while ncode < 2
 
     * trial 11111, where the switch mix of the top plates differs most from
@@ -218,18 +220,28 @@ xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
       let k = k + 1
     end
 
-    * result
+    * result, and the trip level against 32 t + 16 LSB at the input
     let offset = (lo_diff + hi_diff) / 2 * 1e3
+    let trip   = ((lo_vin + hi_vin) / 2 - vtrip) * 1024
     if bad eq 0
       if ncode eq 0
         echo offset_mv = $&offset
+        echo trip_lsb = $&trip
       else
         echo offset_low_mv = $&offset
+        echo trip_low_lsb = $&trip
+      end
+      if abs(trip) gt worst_trip
+        let worst_trip = abs(trip)
       end
     else
       echo search $&ncode failed, no offset printed
+      let failed = 1
     end
     let ncode = ncode + 1
+  end
+  if failed eq 0
+    echo trip_err_lsb = $&worst_trip
   end
 .endc
 

@@ -38,8 +38,8 @@ export HOLD_SLACK_MARGIN  = 0.2
 # ---------------------------------------------------------------- floorplan
 
 # A column strip, 40 um wide
-export DIE_AREA  = 0 0 44.16 239.36
-export CORE_AREA = 2.30 2.72 41.86 236.64
+export DIE_AREA  = 0 0 40.02 266.56
+export CORE_AREA = 2.30 2.72 37.72 263.84
 
 # ---------------------------------------------------------------- clock tree
 
