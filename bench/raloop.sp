@@ -17,6 +17,9 @@
 * ---------------------------------------------------------------- bench cells
 
 .include ampcells.sp
+.include ../spice/cdac1.sp
+.include ../spice/comp1.sp
+.include ../spice/cdac2.sp
 
 * ---------------------------------------------------------------- 1: reset with CDAC1
 
@@ -31,23 +34,15 @@ iout1  0     out1  dc 0 ac 1
 isum1  0     sum1  dc 0 ac 0
 xdut1  sum1  out1  vcm1  ib1   rst1  rstb1 pd1  pdb1  vdd1  0  resamp
 
-* CDAC1 bottom plates track VIN through their TG and the CDS source
-xtop1  sum1  bot1  hi1   0     cdac1top
-xvn1   bot1  hi1   vin1  0     sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input path under 5 kOhm
-xvp1   bot1  lo1   vin1  vin1  sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ well on the signal side
+* CDAC1 tracks VIN from the CDS source, top plates and C_h on the summing node
+xcd1_1 vin1  vref1 top1  ref1  sum1  hi1   lo1   hi1   lo1   hi1   lo1
++      hi1   hi1   hi1   hi1   hi1   hi1   hi1   lo1   lo1   lo1   lo1   lo1   lo1   lo1   vdd1  0  cdac1
+xc1_1  top1  ref1  lo1   c1p1  c1n1  vdd1  0     comp1
 cvin1  vin1  0     0.5p
 rvin1  vin1  vsrc1 10k
 vvin1  vsrc1 0     0.5
-
-* C_h sampled from the summing node. Its groups reach their rails through
-* copies of the reference switches, about 0.6 kOhm in series in all.
-xch1   hrf1  hbt1  sky130_fd_pr__cap_mim_m3_1 W=28.98 L=28.98
-xhbt1  hbt1  hi1   0     0     sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.6 kOhm at tt
-xhsw1  hrf1  hi1   sum1  0     sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the top switch
-
-* wire estimates
-csum1  sum1  0     20f
-cout1  out1  0     30f
+vrf1   vrf1i 0     1.0
+rrf1   vrf1i vref1 20
 
 * ---------------------------------------------------------------- 2: reset without CDAC1
 
@@ -62,14 +57,14 @@ iout2  0     out2  dc 0 ac 1
 isum2  0     sum2  dc 0 ac 0
 xdut2  sum2  out2  vcm2  ib2   rst2  rstb2 pd2  pdb2  vdd2  0  resamp
 
-* CDAC2 top plate held by its own VCM source, so the stimulus stays off the load
-xcd2   out2  ref2  hi2   lo2   0     cdac2load
+* CDAC2 tracks out, its top plate held by its own VCM source so that the
+* stimulus stays off the load
+xcd2_2 out2  vref2 ref2  top2  hi2   lo2   hi2   lo2   hi2   lo2
++      hi2   hi2   hi2   hi2   hi2   hi2   lo2   lo2   lo2   lo2   lo2   lo2   vdd2  0  cdac2
 vrf2   ref2i 0     0.75
 rrf2   ref2i ref2  500
-
-* wire estimates
-csum2  sum2  0     20f
-cout2  out2  0     30f
+vrr2   vrr2i 0     1.0
+rrr2   vrr2i vref2 20
 
 * ---------------------------------------------------------------- 3: amplification
 
@@ -84,21 +79,23 @@ iout3  0     out3  dc 0 ac 1
 isum3  0     sum3  dc 0 ac 0
 xdut3  sum3  out3  vcm3  ib3   rst3  rstb3 pd3  pdb3  vdd3  0  resamp
 
-* CDAC1 bottom plates on VSS through their reference switch
-xtop3  sum3  bot3  hi3   0     cdac1top
-xvn3   bot3  hi3   0     0     sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 kOhm at tt
+* CDAC1 holds stage-1 code 16 with both half-units on vref, top plates on
+* the summing node, C_h off
+xcd1_3 vin3  vref3 top3  ref3  sum3  lo3   hi3   hi3   lo3   lo3   hi3
++      lo3   hi3   hi3   hi3   hi3   lo3   lo3   lo3   hi3   hi3   hi3   hi3   lo3   lo3   vdd3  0  cdac1
+xc1_3  top3  ref3  lo3   c1p3  c1n3  vdd3  0     comp1
+vvin3  vin3  0     0.5
 
-xcd3   out3  ref3  hi3   lo3   0     cdac2load
+xcd2_3 out3  vref3 ref3  top23 hi3   lo3   hi3   lo3   hi3   lo3
++      hi3   hi3   hi3   hi3   hi3   hi3   lo3   lo3   lo3   lo3   lo3   lo3   vdd3  0  cdac2
 vrf3   ref3i 0     0.75
 rrf3   ref3i ref3  500
+vrr3   vrr3i 0     1.0
+rrr3   vrr3i vref3 20
 
 * The reset switch is open, so the summing node gets its DC level from out
 * through an inductor that is open above 1 Hz. The reset level is kept.
 lfb3   out3  sum3  1e15
-
-* wire estimates
-csum3  sum3  0     20f
-cout3  out3  0     30f
 
 * ---------------------------------------------------------------- analysis
 

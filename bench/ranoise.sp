@@ -6,6 +6,9 @@
 * ---------------------------------------------------------------- bench cells
 
 .include ampcells.sp
+.include ../spice/cdac1.sp
+.include ../spice/comp1.sp
+.include ../spice/cdac2.sp
 
 * ---------------------------------------------------------------- a: amplification
 * Configuration 3 of raloop, from the reset release at k = 17.5 to the CDAC2
@@ -20,26 +23,31 @@ xleva  hia   loa   vdda  0     levels
 xdrva  loa   rsta  rstba pda   pdba  vdda  0  drive
 xduta  suma  outa  vcma  iba   rsta  rstba pda  pdba  vdda  0  resamp
 
-* CDAC1 bottom plates on VSS through their reference switch. vsig stands for
-* the VSS level, so the closed-loop gain can be read from bota to outa.
-xtopa  suma  bota  hia   0     cdac1top
-xvna   bota  hia   sig   0     sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 kOhm at tt
-vsig   sig   0     dc 0 ac 1
+* CDAC1 with every group on vref and the top plates on the summing node, so
+* that the closed-loop gain from all bottom plates can be read at vrefa
+xcd1a  vina  vrefa topa  refa  suma  loa   hia   hia   loa   loa   hia
++      loa   loa   loa   loa   loa   loa   loa   loa   loa   loa   loa   loa   loa   loa   vdda  0  cdac1
+xc1a   topa  refa  loa   c1pa  c1na  vdda  0     comp1
+vvina  vina  0     0.5
+vrfa   vrfai 0     dc 1.0 ac 1
+rrfa   vrfai vrefa 20
 
-xcda   outa  refa  hia   loa   0     cdac2load
-vrfa   refai 0     0.75
-rrfa   refai refa  500
+* CDAC2 tracks out, its top plate on its own VCM source
+xcd2a  outa  vrefa refa2 top2a hia   loa   hia   loa   hia   loa
++      hia   hia   hia   hia   hia   hia   loa   loa   loa   loa   loa   loa   vdda  0  cdac2
+vrf2a  rf2ai 0     0.75
+rrf2a  rf2ai refa2 500
 
 * The reset switch is open, so the summing node gets its DC level from out
 * through an inductor that is open above 1 Hz. The reset level is kept.
 lfba   outa  suma  1e15
 
-csuma  suma  0     20f
-couta  outa  0     30f
-
 * ---------------------------------------------------------------- s: sampling at k = 7.5
 * Configuration 1 of raloop. The OTA is in reset, the top plates and C_h are
 * on the summing node, the bottom plates track VIN and CDAC2 is off out.
+* CDAC1 is a stand-in here, one MIM of the array's area with its switches,
+* because the estimate takes CDAC1's own switch noise out device by device
+* and the extracted array does not name its devices.
 
 vdds   vddsi 0     {vdd}
 rdds   vddsi vdds  1
@@ -79,14 +87,20 @@ vsetr  setr  0     {vdd}
 xdrvr  setr  rstr  rstbr pdr   pdbr  vddr  0  drive
 xdutr  sumr  outr  vcmr  ibr   rstr  rstbr pdr  pdbr  vddr  0  resamp
 
-xcdr   outr  refr  hir   lor   0     cdac2load
-vrfr   refri 0     0.75
-rrfr   refri refr  500
+* CDAC1 holds its code with the top and C_h switches open on the summing node
+xcd1r  vinr  vrefr topr  refr  sumr  lor   hir   lor   hir   lor   hir
++      lor   hir   hir   hir   hir   lor   hir   lor   hir   hir   hir   hir   lor   hir   vddr  0  cdac1
+xc1r   topr  refr  lor   c1pr  c1nr  vddr  0     comp1
+vvinr  vinr  0     0.5
+vrrr   vrrri 0     1.0
+rrrr   vrrri vrefr 20
+
+xcd2r  outr  vrefr refr2 top2r hir   lor   hir   lor   hir   lor
++      hir   hir   hir   hir   hir   hir   lor   lor   lor   lor   lor   lor   vddr  0  cdac2
+vrf2r  rf2ri 0     0.75
+rrf2r  rf2ri refr2 500
 
 lfbr   outr  sumr  1e15
-
-csumr  sumr  0     20f
-coutr  outr  0     30f
 
 * ---------------------------------------------------------------- analysis
 * Devices are silent in a transient, so each term is an estimate from .noise
@@ -120,7 +134,7 @@ coutr  outr  0     30f
   set dt_s = "$&dt"
 
   * amplification, the weight integrated exactly over each step
-  noise v(outa) vsig dec 50 10 10g
+  noise v(outa) vrfa dec 50 10 10g
   setplot previous
   let f     = frequency
   let n     = length(f)
@@ -180,11 +194,11 @@ coutr  outr  0     30f
   alter vsetr dc = 0
   alter vcmr acmag = 1
   ac lin 1 10k 10k
-  let cl_gain = mag(v(outa)/v(bota))
+  let cl_gain = mag(v(outa)/v(vrefa))
   let k_s     = mag(v(outr)/v(vcmr))
   set cl_gain_s = "$&cl_gain"
   set k_s_s     = "$&k_s"
-  alter vsig acmag = 0
+  alter vrfa acmag = 0
   alter vcma acmag = 1
   ac lin 1 10k 10k
   let g_ni    = mag(v(outa)/v(vcma))
