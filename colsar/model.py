@@ -50,8 +50,9 @@ class Parameters:
     sigma_offset_amp: float           # random OTA offset, at the output
     noise_amp: float                  # rms at the output, estimate from .noise
 
-    # stage 2
-    units2: dict                      # group -> units ("f" fixed, "5".."0", "d" dummy)
+    # stage 2: share of each group in the top-plate capacitance, as switched
+    weight2: dict                     # group -> C_group / C_top2 ("f" fixed, "5".."0", "d" dummy)
+    units2: dict                      # group -> units
     sigma_unit2: float
     offset2: float                    # trip point minus ideal level at trial 000001, at the output
     offset2_slope: float              # change of that offset per trial code, through trial 111111
@@ -102,13 +103,14 @@ def draw(params, rng=None):
     c_f = unit(params.units_f, params.sigma_unit_f).mean()
     scale_gain = (c_top / params.c_top) / c_f
 
-    # CDAC2 window levels: the fixed units and the set bits at vref, over all sampled units
-    units2 = {g: unit(n, params.sigma_unit2).sum() for g, n in params.units2.items()}
-    total2 = sum(units2.values())
+    # CDAC2 window levels: the fixed group and the set bits at vref, over every
+    # group that sampled the output; the top plate's parasitics cancel
+    share2 = {g: params.weight2[g] * unit(n, params.sigma_unit2).mean() for g, n in params.units2.items()}
+    total2 = sum(share2.values())
     codes = np.arange(2 ** BITS2)
-    level2 = units2["f"] * np.ones(codes.size)
+    level2 = share2["f"] * np.ones(codes.size)
     for bit in range(BITS2):
-        level2 = level2 + units2[str(bit)] * ((codes >> bit) & 1)
+        level2 = level2 + share2[str(bit)] * ((codes >> bit) & 1)
     level2 = params.vref * level2 / total2
 
     return Instance(weight1=weight1, c_top=c_top,

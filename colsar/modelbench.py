@@ -36,6 +36,7 @@ RAMP_OVERRANGE = 16.0            # LSB past each end, beyond the converter's off
 FULL_SCALE = 1.0
 RASTEP_VIN = (512 / 1024, 544 / 1024, 576 / 1024)
 RASTEP_CODE = 16
+UNITS2 = {"f": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "d": 1}
 
 
 # ---------------------------------------------------------------- block runs
@@ -50,6 +51,7 @@ def simulate(env, folder):
         "s2off":   ["offset_low_mv", "offset_high_mv"],
         "c1caps":  ["weight_4", "weight_3", "weight_2", "weight_1", "weight_0",
                     "weight_a", "weight_b", "ctop_ff"],
+        "c2caps":  ["weight_f", "weight_5", "weight_4", "weight_3", "weight_2", "weight_1", "weight_0"],
         "c1noise": ["vn_rms_mv"],
         "ranoise": ["out_rms_mv", "vin_rms_mv"],
     }
@@ -132,7 +134,7 @@ def stage1_alone(caps, netlist, temp_c, pdk_root):
         offset1=0.0, sigma_offset1=0.0, noise1=0.0,
         gain_low=8 / sampled, gain_high=8 / sampled, residue_mid=0.0, out_mid=0.75,
         units_f=4, sigma_unit_f=0.0, sigma_offset_amp=0.0, noise_amp=0.0,
-        units2={"f": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "d": 1},
+        weight2={g: n / 128 for g, n in UNITS2.items()}, units2=UNITS2,
         sigma_unit2=0.0, offset2=0.0, offset2_slope=0.0, sigma_offset2=0.0, noise2=0.0)
 
 
@@ -142,9 +144,14 @@ def parameters(found, samples, netlist, temp_c, pdk_root):
 
     mim2 = blocks.mim_groups(netlist, "cdac2")
     units2 = {bottom[1:]: len(group) for (top, bottom), group in mim2.items() if top == "top"}
-    if set(units2) != {"f", "5", "4", "3", "2", "1", "0", "d"}:
+    if set(units2) != set(UNITS2):
         raise blocks.BlockError(f"cdac2 groups {sorted(units2)} are not f, 5..0 and d")
-    sizes2 = [size for group in mim2.values() for size in group]
+    sizes2 = [size for (top, _), group in mim2.items() if top == "top" for size in group]
+
+    # CDAC2 shares from c2caps; the dummy, which only ever goes to vss, is
+    # taken as one unit like bit 0
+    weight2 = {g: found["c2caps"][f"weight_{g}"] for g in UNITS2 if g != "d"}
+    weight2["d"] = weight2["0"] * units2["d"] / units2["0"]
 
     mim_amp = blocks.mim_groups(netlist, "resamp")
     feedback = mim_amp.get(("sum", "out"), []) + mim_amp.get(("out", "sum"), [])
@@ -180,7 +187,7 @@ def parameters(found, samples, netlist, temp_c, pdk_root):
         units_f=len(feedback),
         sigma_unit_f=unit_sigma(feedback, pdk_root), sigma_offset_amp=sigma_amp,
         noise_amp=found["ranoise"]["out_rms_mv"] * 1e-3,
-        units2=units2, sigma_unit2=unit_sigma(sizes2, pdk_root),
+        weight2=weight2, units2=units2, sigma_unit2=unit_sigma(sizes2, pdk_root),
         offset2=found["s2off"]["offset_low_mv"] * 1e-3,
         offset2_slope=(found["s2off"]["offset_high_mv"] - found["s2off"]["offset_low_mv"]) * 1e-3 / 62,
         sigma_offset2=sigma2,
@@ -277,6 +284,8 @@ def main(argv):
     print(f"weight_msb = {params.weight1['4']:.6g}")
     print(f"top_sampled_share = {sum(params.weight1.values()):.6g}")
     print(f"c_top_ff = {params.c_top * 1e15:.6g}")
+    for group in ("f", "5", "4", "3", "2", "1", "0"):
+        print(f"weight2_{group} = {params.weight2[group]:.6g}")
     print(f"residue_gain_low = {params.gain_low * sum(params.weight1.values()):.6g}")
     print(f"residue_gain_high = {params.gain_high * sum(params.weight1.values()):.6g}")
     print(f"out_zero_mv = {(params.out_mid - 0.75 * params.vref) * 1e3:.6g}")

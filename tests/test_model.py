@@ -26,7 +26,7 @@ def ideal(share=0.9):
         sigma_unit1=0.0, offset1=0.0, sigma_offset1=0.0, noise1=0.0,
         gain_low=8 / share, gain_high=8 / share, residue_mid=0.0, out_mid=0.75, units_f=4, sigma_unit_f=0.0,
         sigma_offset_amp=0.0, noise_amp=0.0,
-        units2={"f": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "d": 1},
+        weight2={g: 0.9 * n / 128 for g, n in modelbench.UNITS2.items()}, units2=modelbench.UNITS2,
         sigma_unit2=0.0, offset2=0.0, offset2_slope=0.0, sigma_offset2=0.0, noise2=0.0)
 
 
@@ -152,6 +152,17 @@ class Equations(unittest.TestCase):
         self.assertEqual(list(model.convert(x, params, model.nominal(params))), [366, 336])
         params = replace(ideal(), gain_low=ideal().gain_low * 0.98)
         self.assertEqual(list(model.convert(x, params, model.nominal(params))), [367, 337])
+
+    def test_stage2_weight_moves_its_half_of_the_window(self):
+        # Two units more on CDAC2's bit 5 raise the level of trial 32 by half a
+        # code, so a residue 0.3 codes above it reads one code low. Through
+        # the larger total they lower the level of trial 16 by 1.2 codes, so
+        # a residue 0.3 codes above that one reads one code high.
+        x = np.array([336.3, 352.3]) * LSB
+        self.assertEqual(list(model.convert(x, ideal(), model.nominal(ideal()))), [336, 352])
+        params = ideal()
+        heavy = replace(params, weight2=dict(params.weight2, **{"5": params.weight2["5"] * 34 / 32}))
+        self.assertEqual(list(model.convert(x, heavy, model.nominal(heavy))), [337, 351])
 
     def test_short_msb_group_lowers_sndr(self):
         params = ideal()
