@@ -13,7 +13,7 @@ RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
 LAYOUT  := build/layout/resamp.gds build/layout/comp1.gds
 
-.PHONY: all cosim layout layout-plot flow test logic conv8 signoff ron mismatch crossings comp-check plots clean
+.PHONY: all cosim layout layout-plot flow test logic conv8 signoff ron mismatch crossings comp-check plots sndr clean
 
 all: cosim layout
 
@@ -76,6 +76,15 @@ mismatch: cosim layout
 crossings: cosim layout
 	$(SIGNOFF) sim sweeps/crossings.toml c1off comp_check vingate raloop biaswake rastep conv8 \
 	    --corner ss_cold_rc_low,ff_hot_low_supply --samples 0 -j $(JOBS) --out build/crossings
+
+# Transistor SNDR of the drawn converter on a 128-point coherent sine, 16 runs
+# of eight conversions at each corner, beside the model's SNDR on the same
+# inputs; about 25 minutes on 8 cores, not part of CI
+SNDR_RUNS := $(shell seq -s, 0 15)
+sndr: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/sndr_model
+	$(SIGNOFF) sim $(CONFIG) sndr8 --corner tt,ss_cold,ff_hot --at run=$(SNDR_RUNS) --samples 0 -j $(JOBS) --out build/sndr
+	$(PYTHON) -m colsar.sndr build/sndr build/sndr_model tt ss_cold ff_hot
 
 clean:
 	rm -rf build

@@ -8,7 +8,9 @@ Two-Stage Pipelined SAR Analog-to-Digital Converter for CMOS Image Sensors")
 by section and equation where a term comes from there. Voltages are in
 volts, capacitances in farads, and codes are integers."""
 
+import json
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -176,3 +178,10 @@ def convert(x, params, inst, rng=None):
 def nominal(params):
     """The instance without mismatch."""
     return draw(params, None)
+
+
+def load(path):
+    """Parameters from the JSON file that the model bench leaves."""
+    fields = json.loads(Path(path).read_text())
+    fields["units1"] = {group: tuple(pair) for group, pair in fields["units1"].items()}
+    return Parameters(**fields)

@@ -8,16 +8,18 @@ conv8 inputs, and then the model over 20 fixed mismatch seeds.
     python3 -m colsar.modelbench [--stage1]
 
 It prints sndr_db and dnl_lsb once for each seed, agree_lsb, and the
-parameters as figures, and leaves model_records.txt in $SIGNOFF_DIR for the
-datasheet's plots. Noise figures are estimates from .noise. With --stage1 it
+parameters as figures, and leaves model_records.txt (for the datasheet's
+plots) and model_params.json (for make sndr) in $SIGNOFF_DIR. Noise figures are estimates from .noise. With --stage1 it
 simulates CDAC1 alone and prints the SNDR of the model with every other
 block ideal, a short run that a CDAC1 fault can be aimed at."""
 
+import json
 import math
 import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -310,6 +312,7 @@ def main(argv):
         print(f"input {x:.4f} V: model {int(m)}, transistors {int(t)}")
     print(f"agree_lsb = {agree:.6g}")
 
+    Path(env["SIGNOFF_DIR"], "model_params.json").write_text(json.dumps(asdict(params), indent=1) + "\n")
     by_sndr = sorted(results, key=lambda row: row[1])
     write_records(Path(env["SIGNOFF_DIR"]) / "model_records.txt",
                   by_sndr[-1][0], (by_sndr[0][0], by_sndr[0][1], *by_sndr[0][3:]))
