@@ -13,7 +13,7 @@ RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
 LAYOUT  := build/layout/resamp.gds build/layout/comp1.gds
 
-.PHONY: all cosim layout layout-plot flow test logic conv8 signoff ron mismatch crossings comp-check plots sndr clean
+.PHONY: all cosim layout layout-plot flow test logic conv8 signoff ron mismatch crossings comp-check plots sndr wires wires-check clean
 
 all: cosim layout
 
@@ -42,6 +42,16 @@ build/layout/%.gds: layout/%.py
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) doc/plots/resamp_layout.py
 	$(PYTHON_EXE) doc/plots/comp1_layout.py
+
+# Column floorplan and the wiring between the drawn blocks. spice/colsar_wires.sp
+# and doc/plots/column_floorplan.png are committed; remake them after a layout
+# or floorplan change. CI checks that the committed netlist is current.
+wires: layout
+	$(PYTHON) layout/column.py --plot
+
+wires-check: layout
+	$(PYTHON) layout/column.py
+	git diff --exit-code spice/colsar_wires.sp || { echo "spice/colsar_wires.sp is stale: run make wires" >&2; exit 1; }
 
 # ---------------------------------------------------------------- sequencer through ORFS
 

@@ -5,6 +5,7 @@
 
 .include ../spice/cdac2.sp
 .include ../spice/comp2.sp
+.include ../spice/colsar_wires.sp
 
 .param vamp = 0.75
 .param b5 = 0  b4 = 0  b3 = 0  b2 = 0  b1 = 0  b0 = 1
@@ -92,6 +93,11 @@ xcdac2   amp vref vcm top2 smp2_g smp2_gb tsw2_g tsw2_gb fix2_pb fix2_n
 +        dn2_g5 dn2_g4 dn2_g3 dn2_g2 dn2_g1 dn2_g0 vdda vss cdac2
 
 xcomp2   top2 vcm c2clk_g c2_p c2_n vdda vss comp2
+
+* wiring between the blocks, as in colsar_ana; the amplifier's controls are static here
+xwires2  amp top2 c2 c2_p c2clk_g dn2_g0 dn2_g1 dn2_g2 dn2_g3 dn2_g4 dn2_g5
++        dpb2_0 dpb2_1 dpb2_2 dpb2_3 dpb2_4 dpb2_5 fix2_n fix2_pb vss vss vss vss smp2_g smp2_gb
++        tsw2_g tsw2_gb vss colsar_wires2
 
 xld_p    c2_p  vss vss vddd vddd c2       sky130_fd_sc_hd__buf_1
 

@@ -7,6 +7,7 @@
 .include resamp.sp
 .include cdac2.sp
 .include comp2.sp
+.include colsar_wires.sp
 
 .subckt colsar_ana vdda vddd vss vref vcm ibias vin
 +   smp1 tsw1 hsw1 dp1_6 dp1_5 dp1_4 dp1_3 dp1_2 dp1_1 dp1_0
@@ -31,6 +32,15 @@ xcdac2  amp vref vcm top2 smp2_g smp2_gb tsw2_g tsw2_gb fix2_pb fix2_n
 +       dn2_g5 dn2_g4 dn2_g3 dn2_g2 dn2_g1 dn2_g0 vdda vss cdac2
 
 xcomp2  top2 vcm c2clk_g c2_p c2_n vdda vss comp2
+
+* ---------------------------------------------------------------- wiring between the blocks
+
+xwires1 vin top ref sum c1 c1_p c1clk_g dn1_g0 dn1_g1 dn1_g2 dn1_g3 dn1_g4 dn1_g5 dn1_g6
++       dpb1_0 dpb1_1 dpb1_2 dpb1_3 dpb1_4 dpb1_5 dpb1_6 hsw1_g hsw1_gb smp1_g smp1_gb tsw1_g tsw1_gb
++       vss colsar_wires1
+xwires2 amp top2 c2 c2_p c2clk_g dn2_g0 dn2_g1 dn2_g2 dn2_g3 dn2_g4 dn2_g5
++       dpb2_0 dpb2_1 dpb2_2 dpb2_3 dpb2_4 dpb2_5 fix2_n fix2_pb pd_g pd_gb rst_g rst_gb smp2_g smp2_gb
++       tsw2_g tsw2_gb vss colsar_wires2
 
 * ---------------------------------------------------------------- stage 1 drivers
 
