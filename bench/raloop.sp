@@ -20,6 +20,7 @@
 .include ../spice/cdac1.sp
 .include ../spice/comp1.sp
 .include ../spice/cdac2.sp
+.include ../spice/colsar_wires.sp
 
 * ---------------------------------------------------------------- 1: reset with CDAC1
 
@@ -44,6 +45,12 @@ vvin1  vsrc1 0     0.5
 vrf1   vrf1i 0     1.0
 rrf1   vrf1i vref1 20
 
+* wiring between the blocks; runs whose nets this copy lacks hang on wnc1
+xw1_1  vin1 top1 ref1 sum1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1
++      wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 0 colsar_wires1
+xw2_1  out1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1
++      wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 wnc1 0 colsar_wires2
+
 * ---------------------------------------------------------------- 2: reset without CDAC1
 
 vdd2   vdd2i 0     {vdd}
@@ -65,6 +72,12 @@ vrf2   ref2i 0     0.75
 rrf2   ref2i ref2  500
 vrr2   vrr2i 0     1.0
 rrr2   vrr2i vref2 20
+
+* wiring between the blocks; runs whose nets this copy lacks hang on wnc2
+xw1_2  wnc2 wnc2 wnc2 sum2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2
++      wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 0 colsar_wires1
+xw2_2  out2 top2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2
++      wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 wnc2 0 colsar_wires2
 
 * ---------------------------------------------------------------- 3: amplification
 
@@ -92,6 +105,12 @@ vrf3   ref3i 0     0.75
 rrf3   ref3i ref3  500
 vrr3   vrr3i 0     1.0
 rrr3   vrr3i vref3 20
+
+* wiring between the blocks; runs whose nets this copy lacks hang on wnc3
+xw1_3  vin3 top3 ref3 sum3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3
++      wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 0 colsar_wires1
+xw2_3  out3 top23 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3
++      wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 wnc3 0 colsar_wires2
 
 * The reset switch is open, so the summing node gets its DC level from out
 * through an inductor that is open above 1 Hz. The reset level is kept.

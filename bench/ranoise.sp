@@ -9,6 +9,7 @@
 .include ../spice/cdac1.sp
 .include ../spice/comp1.sp
 .include ../spice/cdac2.sp
+.include ../spice/colsar_wires.sp
 
 * ---------------------------------------------------------------- a: amplification
 * Configuration 3 of raloop, from the reset release at k = 17.5 to the CDAC2
@@ -37,6 +38,12 @@ xcd2a  outa  vrefa refa2 top2a hia   loa   hia   loa   hia   loa
 +      hia   hia   hia   hia   hia   hia   loa   loa   loa   loa   loa   loa   vdda  0  cdac2
 vrf2a  rf2ai 0     0.75
 rrf2a  rf2ai refa2 500
+
+* wiring between the blocks; runs whose nets this copy lacks hang on wnca
+xw1a   vina topa refa suma wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca
++      wnca wnca wnca wnca wnca wnca wnca wnca wnca 0 colsar_wires1
+xw2a   outa top2a wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca wnca
++      wnca wnca wnca wnca wnca wnca wnca wnca wnca 0 colsar_wires2
 
 * The reset switch is open, so the summing node gets its DC level from out
 * through an inductor that is open above 1 Hz. The reset level is kept.
@@ -69,8 +76,12 @@ xchs   hrfs  hbts  sky130_fd_pr__cap_mim_m3_1 W=28.98 L=28.98
 xhbts  hbts  his   0     0     sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.6 kOhm at tt
 xhsws  hrfs  his   sums  0     sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the top switch
 
-csums  sums  0     20f
-couts  outs  0     30f
+* wiring between the blocks; runs whose nets this copy lacks hang on wncs
+xw1s   vins wncs wncs sums wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs
++      wncs wncs wncs wncs wncs wncs wncs wncs wncs 0 colsar_wires1
+xw2s   outs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs wncs
++      wncs wncs wncs wncs wncs wncs wncs wncs wncs 0 colsar_wires2
+
 
 * ---------------------------------------------------------------- r: C_f reset at k = 17.5
 * Configuration 2 of raloop. CDAC2 tracks out, the top plates and C_h are
@@ -99,6 +110,12 @@ xcd2r  outr  vrefr refr2 top2r hir   lor   hir   lor   hir   lor
 +      hir   hir   hir   hir   hir   hir   lor   lor   lor   lor   lor   lor   vddr  0  cdac2
 vrf2r  rf2ri 0     0.75
 rrf2r  rf2ri refr2 500
+
+* wiring between the blocks; runs whose nets this copy lacks hang on wncr
+xw1r   vinr topr refr sumr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr
++      wncr wncr wncr wncr wncr wncr wncr wncr wncr 0 colsar_wires1
+xw2r   outr top2r wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr wncr
++      wncr wncr wncr wncr wncr wncr wncr wncr wncr 0 colsar_wires2
 
 lfbr   outr  sumr  1e15
 
