@@ -4,6 +4,7 @@ vingate: cdac1 input gate well, VIN disturbance during conversion
 * ------------------------------------------------------------------------------
 
 .include ../spice/cdac1.sp
+.include ../spice/colsar_wires.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ------------------------------------------------------------ timing
@@ -44,6 +45,10 @@ cref1 ref1 0 10f
 
 x1 in1 vref1 top1 ref1 sum1 smp1 smpb1 tsw1 tswb1 hsw1 hswb1
 +  dpb41 dpb31 dpb21 dpb11 dpb01 dpba1 dpbb1 dn41 dn31 dn21 dn11 dn01 dna1 dnb1 vdd1 0 cdac1
+
+* wiring between the blocks; the comparator's runs hang on wnc1
+xw1    in1 top1 ref1 sum1 wnc1 wnc1 wnc1 dn01 dn11 dn21 dn31 dn41 dna1 dnb1 dpb01 dpb11 dpb21 dpb31
++      dpb41 dpba1 dpbb1 hsw1 hswb1 smp1 smpb1 tsw1 tswb1 0 colsar_wires1
 
 * sequence
 vtrk1 trk1 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+8*tclk} {vdd} {t0+8*tclk+tr} 0)
@@ -102,6 +107,10 @@ cref2 ref2 0 10f
 
 x2 in2 vref2 top2 ref2 sum2 smp2 smpb2 tsw2 tswb2 hsw2 hswb2
 +  dpb42 dpb32 dpb22 dpb12 dpb02 dpba2 dpbb2 dn42 dn32 dn22 dn12 dn02 dna2 dnb2 vdd2 0 cdac1
+
+* wiring between the blocks; the comparator's runs hang on wnc2
+xw2    in2 top2 ref2 sum2 wnc2 wnc2 wnc2 dn02 dn12 dn22 dn32 dn42 dna2 dnb2 dpb02 dpb12 dpb22 dpb32
++      dpb42 dpba2 dpbb2 hsw2 hswb2 smp2 smpb2 tsw2 tswb2 0 colsar_wires1
 
 * sequence
 vtrk2 trk2 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+8*tclk} {vdd} {t0+8*tclk+tr} 0)
