@@ -182,28 +182,4 @@ xtp top tsw_b sum vdd sky130_fd_pr__pfet_01v8     w=6  l=0.15 ad=1.74 as=1.74 pd
 xhn ref hsw   sum vss sky130_fd_pr__nfet_01v8_lvt w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xtn
 xhp ref hsw_b sum vdd sky130_fd_pr__pfet_01v8     w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xtp
 
-* ------------------------------------------------------------ wire loads (estimates)
-
-cwtop  top  vss 150f
-cwref  ref  vss 150f
-cwb4   b4   vss 5f
-cwb3   b3   vss 4f
-cwb2   b2   vss 3f
-cwb1   b1   vss 2f
-cwb0   b0   vss 2f
-cwba   ba   vss 2f
-cwbb   bb   vss 2f
-cwma   ma   vss 1f
-cwmb   mb   vss 1f
-cwhb4  hb4  vss 5f
-cwhb3  hb3  vss 4f
-cwhb2  hb2  vss 3f
-cwhb1  hb1  vss 2f
-cwhb0  hb0  vss 2f
-cwhba  hba  vss 2f
-cwhbb  hbb  vss 2f
-cwhma  hma  vss 1f
-cwhmb  hmb  vss 1f
-cwwell well vss 10f
-
 .ends cdac1
