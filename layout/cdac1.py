@@ -234,6 +234,12 @@ for layer, text, x, y in list(labels):
 # short of the bottom plates, since a bottom plate keeps other m3 1.2 um away
 rect("m3", AXIS - 1.6, SHIELD_Y, AXIS + 1.6, ARRAY_Y - GAP, "vss")
 
+# the array's dummies and channel shields reach vss through an m2 step up
+# from the shield to the bottom dummy row
+via2(AXIS, ARRAY_Y - GAP - 0.3, "vss")
+via2(AXIS, ARRAY_Y + 0.3, "vss")
+rect("m2", AXIS - 0.185, ARRAY_Y - GAP - 0.3, AXIS + 0.185, ARRAY_Y + 0.3, "vss")
+
 # ---------------------------------------------------------------- slices
 
 # One slice a group, left to right, holds its reference PMOS, input gate
