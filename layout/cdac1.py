@@ -18,6 +18,8 @@ OUT = "build/layout/cdac1.gds"
 UPPER  = [("4", "3"), ("3", "4"), ("4", "2"), ("4", "4"), ("2", "4"), ("4", "3"), ("3", "4")]
 MIDDLE = [("a1", "1"), ("a2", "0"), ("d", "b1"), ("1", "b2")]
 INNER  = UPPER + MIDDLE + [(right, left) for left, right in reversed(UPPER)]
+SAMPLING  = INNER
+REFERENCE = INNER
 
 # The reference array C_h is the mirror image of the sampling array about
 # the cell axis, group for group.
@@ -95,17 +97,17 @@ def width(fingers, length):
 def mirror_x(x):
     return 2 * AXIS - x
 
-# ---------------------------------------------------------------- MIM array, sampling half
+# ---------------------------------------------------------------- MIM array
 
 
 def plate_bottom(r):
     return ARRAY_Y + (ROWS - 1 - r) * PITCH
 
 
-def kind(r, side):
+def kind(r, side, table):
     if r in (0, ROWS - 1):
         return "d"
-    return INNER[r - 1][side == "R"]
+    return table[r - 1][side == "R"]
 
 
 def plates(unit):
@@ -119,116 +121,126 @@ def plates(unit):
     return "top", "b" + unit
 
 
-top_of_array = plate_bottom(0) + PLATE
-half = len(shapes)
+def spine(unit):
+    """Net of the m4 spine over a unit; a dummy inside the array carries the
+    top spine past it."""
+    return "top" if unit == "d" else plates(unit)[0]
 
-# Magic wants 1.34 um from a capm to any m3 that is not its own plate, so
-# the gaps stay empty. The channel shield over the buses is the side dummy
-# column's plate, widened to that distance from the array.
-rect("m3", 0.3, ARRAY_Y, SHIELD_X, top_of_array, "vss")
 
-for r in range(ROWS):
-    y = plate_bottom(r)
-    cap_y1, cap_y2 = y + FOOT, y + PLATE - INSET
+def feeder(x, y, side, net, bus):
+    """Bottom-plate via2 in the plate margin and m2 to the channel, under the
+    margin from the left column and under the gap from the right one."""
+    pad_x, pad_y = x + 0.45, y + 0.2
+    square("via2", pad_x, pad_y, 0.2, net)
+    rect("m2", pad_x - 0.185, pad_y - 0.16, pad_x + 0.185, pad_y + 0.16, net)
+    feed_y = pad_y if side == "L" else y - GAP / 2
+    if side == "R":
+        rect("m2", pad_x - 0.16, feed_y - 0.16, pad_x + 0.16, pad_y, net)
+    rect("m2", bus - 0.2, feed_y - 0.16, pad_x + 0.16, feed_y + 0.16, net)
+    return feed_y
 
-    # side dummy, tied through the shield
-    rect("capm", 0.3 + INSET, cap_y1, 0.3 + SIDE - INSET, cap_y2)
-    cy = (cap_y1 + cap_y2) / 2
-    square("via3", 0.3 + SIDE / 2, cy, 0.2, "vss")
-    path("m4", [(0.3 + SIDE / 2, cy), (2.9, cy)], 0.5, "vss")
-    via3(2.9, cy, "vss")
 
-    for side, x in COLUMN.items():
-        unit = kind(r, side)
-        upper, lower = plates(unit)
-        cx = x + UNIT / 2
-        rect("m3", x, y, x + UNIT, y + PLATE, lower)
-        rect("capm", x + INSET, cap_y1, x + UNIT - INSET, cap_y2)
+def draw_half(table):
+    """The sampling half of the array, drawn from a placement table."""
+    top_of_array = plate_bottom(0) + PLATE
+    start = len(shapes)
 
-        # dummy: top plate to its own bottom plate, which joins the next
-        # dummy or, inside the array, a feeder up to the shield
-        if unit == "d":
-            square("via3", x + INSET + 0.4, cap_y1 + 0.4, 0.2, "vss")
-            path("m4", [(x + INSET + 0.4, cap_y1 + 0.4), (x + INSET + 0.4, y + 0.2)], 0.5, "vss")
-            via3(x + INSET + 0.4, y + 0.2, "vss")
-            if r in (0, ROWS - 1):
-                rect("m3", x - GAP, y, x, y + PLATE, "vss")
-                if side == "R":
-                    rect("m3", x + UNIT, y, AXIS, y + PLATE, "vss")
+    # Magic wants 1.34 um from a capm to any m3 that is not its own plate,
+    # so the gaps stay empty. The channel shield over the buses is the side
+    # dummy column's plate, widened to that distance from the array.
+    rect("m3", 0.3, ARRAY_Y, SHIELD_X, top_of_array, "vss")
+
+    for r in range(ROWS):
+        y = plate_bottom(r)
+        cap_y1, cap_y2 = y + FOOT, y + PLATE - INSET
+
+        # side dummy, tied through the shield
+        rect("capm", 0.3 + INSET, cap_y1, 0.3 + SIDE - INSET, cap_y2)
+        cy = (cap_y1 + cap_y2) / 2
+        square("via3", 0.3 + SIDE / 2, cy, 0.2, "vss")
+        path("m4", [(0.3 + SIDE / 2, cy), (2.9, cy)], 0.5, "vss")
+        via3(2.9, cy, "vss")
+
+        for side, x in COLUMN.items():
+            unit = kind(r, side, table)
+            upper, lower = plates(unit)
+            cx = x + UNIT / 2
+            rect("m3", x, y, x + UNIT, y + PLATE, lower)
+            rect("capm", x + INSET, cap_y1, x + UNIT - INSET, cap_y2)
+
+            # dummy: top plate to its own bottom plate, which joins the next
+            # dummy or, inside the array, a feeder up to the shield
+            if unit == "d":
+                square("via3", x + INSET + 0.4, cap_y1 + 0.4, 0.2, "vss")
+                path("m4", [(x + INSET + 0.4, cap_y1 + 0.4), (x + INSET + 0.4, y + 0.2)], 0.5, "vss")
+                via3(x + INSET + 0.4, y + 0.2, "vss")
+                if r in (0, ROWS - 1):
+                    rect("m3", x - GAP, y, x, y + PLATE, "vss")
+                    if side == "R":
+                        rect("m3", x + UNIT, y, AXIS, y + PLATE, "vss")
+                    continue
+                via2(SHIELD_X - 0.4, feeder(x + 0.75, y, side, "vss", SHIELD_X - 0.4), "vss")
+            else:
+                for dx in (-0.3, 0.3):
+                    for dy in (-0.3, 0.3):
+                        square("via3", cx + dx, cy + dy, 0.2, upper)
+
+            # spine over the capm, linked to the unit above or to the top bar
+            net = spine(unit)
+            first = cap_y1 + (0.2 if unit in ("a1", "b1") else 0.0)
+            rect("m4", cx - SPINE / 2, first, cx + SPINE / 2, cap_y2, net)
+            above = kind(r - 1, side, table)
+            if net == "top" and r == 1:
+                rect("m4", cx - SPINE / 2, cap_y2, cx + SPINE / 2, plate_bottom(0) + PLATE / 2, net)
+            elif net == "top" and spine(above) == "top":
+                rect("m4", cx - SPINE / 2, cap_y2, cx + SPINE / 2,
+                     plate_bottom(r - 1) + FOOT + (0.2 if above in ("a1", "b1") else 0.0), net)
+            if net == "top" and r == ROWS - 2:
+                rect("m4", cx - SPINE / 2, plate_bottom(ROWS - 1) + PLATE / 2, cx + SPINE / 2, cap_y1, net)
+
+            # series half-unit: the second unit's top plate reaches up to the
+            # first unit's bottom plate
+            if unit in ("a2", "b2"):
+                rect("m4", cx - SPINE / 2, cap_y2, cx + SPINE / 2, plate_bottom(r - 1) + 0.4, upper)
+                via3(cx, plate_bottom(r - 1) + 0.2, upper)
+            if unit in ("d", "a1", "b1"):
                 continue
-            pad_x, pad_y = x + 1.2, y + 0.2
-            via2(pad_x, pad_y, "vss")
-            rect("m2", SHIELD_X - 0.6, pad_y - 0.16, pad_x, pad_y + 0.16, "vss")
-            via2(SHIELD_X - 0.4, pad_y, "vss")
-            continue
+            square("via1", BUS_X[lower], feeder(x, y, side, lower, BUS_X[lower]), 0.15, lower)
 
-        # top plate: via3 cluster and a spine over the capm
-        for dx in (-0.3, 0.3):
-            for dy in (-0.3, 0.3):
-                square("via3", cx + dx, cy + dy, 0.2, upper)
-        start = cap_y1 + (0.2 if unit in ("a1", "b1") else 0.0)
-        rect("m4", cx - SPINE / 2, start, cx + SPINE / 2, cap_y2, upper)
+    # top bar over the top dummy row, bottom bar over the bottom one, and the
+    # top line down the axis to the top switch
+    bar_top = plate_bottom(0) + PLATE / 2
+    bar_bottom = plate_bottom(ROWS - 1) + PLATE / 2
+    left_cx, right_cx = COLUMN["L"] + UNIT / 2, COLUMN["R"] + UNIT / 2
+    rect("m4", JOIN_X - 0.3, bar_top - 0.5, right_cx + SPINE / 2, bar_top + 0.5, "top")
+    rect("m4", JOIN_X - 0.3, bar_bottom - 0.5, LINE_X + 0.3, bar_bottom + 0.5, "top")
+    rect("m4", LINE_X - 0.3, Y_A_TOP, LINE_X + 0.3, bar_bottom, "top")
 
-        # spine link to the unit above, or to the top bar
-        above = kind(r - 1, side)
-        if upper == "top" and (above == "d" and r == 1 or plates(above)[0] == "top"):
-            rect("m4", cx - SPINE / 2, cap_y2, cx + SPINE / 2, plate_bottom(r - 1) + FOOT + (
-                0.2 if above in ("a1", "b1") else 0.0) if r > 1 else plate_bottom(0) + PLATE / 2, upper)
-        if r == ROWS - 2:
-            rect("m4", cx - SPINE / 2, plate_bottom(ROWS - 1) + PLATE / 2, cx + SPINE / 2, cap_y1, upper)
+    # The half-units break both column spines, so the two bars are joined
+    # over the channel shield, where no bottom plate lies below.
+    rect("m4", JOIN_X - 0.3, bar_bottom, JOIN_X + 0.3, bar_top, "top")
+    labels.append(("m4", "top", (left_cx + right_cx) / 2, bar_top))
 
-        # series half-unit: the second unit's top plate reaches up to the
-        # first unit's bottom plate
-        if unit in ("a2", "b2"):
-            first = plate_bottom(r - 1)
-            rect("m4", cx - SPINE / 2, cap_y2, cx + SPINE / 2, first + 0.4, upper)
-            via3(cx, first + 0.2, upper)
-        if unit in ("a1", "b1"):
-            continue
+    # channel buses, down to the fan-out
+    feeds = {}
+    for layer, box, net in shapes[start:]:
+        if layer == "via1":
+            feeds.setdefault(net, []).append(box.center().y)
+    for net, x in BUS_X.items():
+        rect("m1", x - 0.13, FAN[net] - 0.16, x + 0.13, max(feeds[net]) + 0.16, net)
+        square("via1", x, FAN[net], 0.15, net)
 
-        # bottom-plate feeder: via2 in the margin, m2 to the channel bus,
-        # under the plate margin from the left column and under the gap
-        # strip from the right one
-        pad_x, pad_y = x + 0.45, y + 0.2
-        square("via2", pad_x, pad_y, 0.2, lower)
-        rect("m2", pad_x - 0.185, pad_y - 0.16, pad_x + 0.185, pad_y + 0.16, lower)
-        feed_y = pad_y if side == "L" else y - GAP / 2
-        if side == "R":
-            rect("m2", pad_x - 0.16, feed_y - 0.16, pad_x + 0.16, pad_y, lower)
-        bus = BUS_X[lower]
-        rect("m2", bus - 0.2, feed_y - 0.16, pad_x + 0.16, feed_y + 0.16, lower)
-        square("via1", bus, feed_y, 0.15, lower)
+# ---------------------------------------------------------------- MIM array
 
-# top bar over the top dummy row, bottom bar over the bottom one, and the
-# top line down the axis to the top switch
-bar_top = plate_bottom(0) + PLATE / 2
-bar_bottom = plate_bottom(ROWS - 1) + PLATE / 2
-left_cx, right_cx = COLUMN["L"] + UNIT / 2, COLUMN["R"] + UNIT / 2
-rect("m4", JOIN_X - 0.3, bar_top - 0.5, right_cx + SPINE / 2, bar_top + 0.5, "top")
-rect("m4", JOIN_X - 0.3, bar_bottom - 0.5, LINE_X + 0.3, bar_bottom + 0.5, "top")
-rect("m4", LINE_X - 0.3, Y_A_TOP, LINE_X + 0.3, bar_bottom, "top")
+draw_half(SAMPLING)
 
-# The half-units break both column spines, so the two bars are joined over
-# the channel shield, where no bottom plate lies below.
-rect("m4", JOIN_X - 0.3, bar_bottom, JOIN_X + 0.3, bar_top, "top")
-labels.append(("m4", "top", (left_cx + right_cx) / 2, bar_top))
-
-# channel buses, down to the fan-out
-feeders = {}
-for layer, box, net in shapes[half:]:
-    if layer == "via1":
-        feeders.setdefault(net, []).append(box.center().y)
-for net, x in BUS_X.items():
-    rect("m1", x - 0.13, FAN[net] - 0.16, x + 0.13, max(feeders[net]) + 0.16, net)
-    square("via1", x, FAN[net], 0.15, net)
-
-# ---------------------------------------------------------------- MIM array, reference half
-
-for layer, box, net in shapes[half:]:
-    shapes.append((layer, db.DBox(mirror_x(box.right), box.bottom, mirror_x(box.left), box.top),
-                   MIRRORED.get(net, net)))
-for layer, text, x, y in list(labels):
-    labels.append((layer, MIRRORED.get(text, text), mirror_x(x), y))
+# the reference half, drawn the same way and mirrored about the axis
+start, first_label = len(shapes), len(labels)
+draw_half(REFERENCE)
+shapes[start:] = [(layer, db.DBox(mirror_x(box.right), box.bottom, mirror_x(box.left), box.top),
+                   MIRRORED.get(net, net)) for layer, box, net in shapes[start:]]
+labels[first_label:] = [(layer, MIRRORED.get(text, text), mirror_x(x), y)
+                        for layer, text, x, y in labels[first_label:]]
 
 # shield under the top and ref lines, down to the top switches; it stops
 # short of the bottom plates, since a bottom plate keeps other m3 1.2 um away
