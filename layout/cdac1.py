@@ -4,8 +4,8 @@
 
 import sys
 
-from draw import (SD, TRACK, check_spacing, cuts, db, draw_track, implant, island, labels, path, rail, rect,
-                  shapes, square, tap_pickups, track, tracks, trunk, via2, via3, write)
+from draw import (SD, check_spacing, db, draw_track, implant, island, labels, path, rail, rect, shapes, square,
+                  tap_pickups, track, tracks, trunk, via2, via3, write)
 
 OUT = "build/layout/cdac1.gds"
 
@@ -40,7 +40,6 @@ SPINE  = 1.0        # top-plate m4 over every unit
 SIDE   = 2.28       # side dummy column, capm 2 um wide
 ROWS   = len(INNER) + 2
 COLUMN = {"L": AXIS - 0.6 - 2 * UNIT - GAP, "R": AXIS - 0.6 - UNIT}
-CHANNEL = (0.3 + SIDE, COLUMN["L"])
 SHIELD_X = COLUMN["L"] - GAP
 BUS_X   = {net: 2.75 + 0.45 * n for n, net in enumerate(["b4", "b3", "b2", "b1", "b0", "ba", "bb"])}
 LINE_X  = AXIS - 1.0    # top line down to the top switch; ref mirrored
@@ -97,7 +96,7 @@ def width(fingers, length):
 def mirror_x(x):
     return 2 * AXIS - x
 
-# ---------------------------------------------------------------- MIM array
+# ---------------------------------------------------------------- MIM array, one half
 
 
 def plate_bottom(r):
@@ -141,7 +140,8 @@ def feeder(x, y, side, net, bus):
 
 
 def draw_half(table):
-    """The sampling half of the array, drawn from a placement table."""
+    """One half of the array from a placement table, drawn in the place and
+    with the nets of the sampling half."""
     top_of_array = plate_bottom(0) + PLATE
     start = len(shapes)
 
@@ -387,8 +387,10 @@ via2(AXIS, Y_C_VSS, "vss")
 
 # ---------------------------------------------------------------- tracks, taps and ports
 
-for name in ("a.tsw", "a.tsw_b", "c.vin", "c.smp", "d.smp_b") + tuple(
-        f"{row}.{kind}{g}" for g in GROUPS for row, kind in (("e", "dpb"), ("b", "dn"))):
+# gate lines, vin, smp and smp_b run out to the left edge for their labels
+left_ports = ["a.tsw", "a.tsw_b", "c.vin", "c.smp", "d.smp_b"] + [f"e.dpb{g}" for g in GROUPS] + [
+    f"b.dn{g}" for g in GROUPS]
+for name in left_ports:
     tracks[name][2].append(0.55)
 for name, (y, net, xs) in tracks.items():
     if xs:
@@ -396,8 +398,7 @@ for name, (y, net, xs) in tracks.items():
 for name, y, net, x1, x2 in rails:
     tap_pickups(y, net, x1, x2)
 
-for name in ["a.tsw", "a.tsw_b", "c.vin", "c.smp", "d.smp_b"] + [f"e.dpb{g}" for g in GROUPS] + [
-        f"b.dn{g}" for g in GROUPS]:
+for name in left_ports:
     y, net, xs = tracks[name]
     labels.append(("m2", net, 0.5, y))
 for name in ("a.hsw", "a.hsw_b"):
