@@ -39,7 +39,7 @@ L_PAIR = 0.75
 CAP    = 1.2        # capm of one unit, as in CDAC2
 PITCH  = 2.04       # capm.2a spacing between units on one bottom plate
 MARGIN = 0.4        # bottom plate past the outer capm, room for a dummy's via3
-M4_W   = 0.4
+M4_W   = 0.34
 
 # ---------------------------------------------------------------- crossings at the axis
 
@@ -76,7 +76,7 @@ Y_VSS      = 0.5
 Y_CLK      = 1.15
 Y_TAIL_DEV = 1.6
 Y_HOLD     = 2.0        # hold switch, right of the tail
-Y_INN      = 3.5
+Y_INN      = 3.3
 Y_TAIL     = 3.9
 T_IN       = (4.5, 5.1)
 Y_PAIR     = 6.25
@@ -94,9 +94,10 @@ T_OUT      = (19.1, 19.7)
 Y_WELL     = (14.5, 19.05)
 EDGE       = 0.6
 ARRAY_TOP  = -0.6       # bottom plate's upper edge, 1.5 um below the clk trunks
-HOLD_X     = 31.0
+HOLD_X     = 22.5
 PORT_LEFT  = 1.6
 PORT_RIGHT = 37.0
+SPINE_GAP  = 9          # hold array column left of the ref spine
 
 track("vss", Y_VSS, "vss")
 track("clk", Y_CLK, "clk")
@@ -224,8 +225,10 @@ rect("nsdm", pair_dummy["x"] - 0.125, Y_PAIR - 0.125, 2 * AXIS - pair_dummy["x"]
 # ---------------------------------------------------------------- hold switch
 
 # xhs sits right of the tail in a well of its own, tied to inn by an n-tap
-# beside its inn side. ref leaves the pair on the n side's input track, as
-# inp leaves it on the p side's, so both cross one clk trunk alike.
+# beside its inn side. It and the hold array reach ref inside the n side's
+# clk trunk. Crossing that trunk on the input track gave ref 0.11 fF more
+# from clk than inp; inp still crosses the p side's trunk to its pin, which
+# stands for the switch's own 0.12 fF from clk on ref.
 track("inn", Y_INN, "inn")
 hold = island(HOLD_X, Y_HOLD, 1, 0.35, ["ref", "inn"], ["clk"], {"clk": "bot"},
               {"ref": "in.r1", "inn": "inn", "clk": "clk"}, [("clk", ("gate", 0))])
@@ -243,11 +246,14 @@ draw_track("inn")
 
 # ---------------------------------------------------------------- hold array
 
-# 128 units of CDAC2's 1.2 um capm on one vss bottom plate, in a ring of
-# dummies. Each unit takes one via3 in its centre and an m4 row line of equal
-# length over it. The row lines meet two m4 spines in the gaps beside the end
-# columns, and the right spine rises past the rails to ref. Every dummy's top
-# plate goes outward by m4 to a via3 on the bottom plate.
+# 128 units of CDAC2's capm on one vss bottom plate, in a ring of dummies.
+# Magic counts every m4 edge over the plate, over a capm too, so ref takes
+# as little m4 as the vias allow. Active rows face each other in pairs
+# across a channel. Each unit has one via3 at the middle of its channel edge
+# and a short strap to an m4 line along the channel, so every unit is wired
+# alike. One m4 spine in a column gap joins the lines and rises past the
+# rails to ref. Every dummy's top plate goes outward by m4 to a via3 on the
+# bottom plate.
 rows, columns = len(HOLD), len(HOLD[0])
 plate_w = (columns - 1) * PITCH + CAP + 2 * MARGIN
 plate_h = (rows - 1) * PITCH + CAP + 2 * MARGIN
@@ -262,32 +268,39 @@ def unit_box(r, c):
     return x, y, x + CAP, y + CAP
 
 
+channels = []
 for r, line in enumerate(HOLD):
     for c, kind in enumerate(line):
         x1, y1, x2, y2 = unit_box(r, c)
         cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
         rect("capm", x1, y1, x2, y2)
-        square("via3", cx, cy, 0.2, "ref" if kind == "U" else "vss")
         if kind == "U":
+            down = r % 2 == 1
+            via_y = y1 + 0.24 if down else y2 - 0.24
+            line_y = y1 - (PITCH - CAP) / 2 if down else y2 + (PITCH - CAP) / 2
+            square("via3", cx, via_y, 0.2, "ref")
+            path("m4", [(cx, via_y), (cx, line_y)], M4_W, "ref")
+            if down and c == 1:
+                channels.append(line_y)
             continue
+        square("via3", cx, cy, 0.2, "vss")
         if r in (0, rows - 1):
             end = (cx, y2 + 0.24) if r == 0 else (cx, y1 - 0.24)
         else:
             end = (x1 - 0.24, cy) if c == 0 else (x2 + 0.24, cy)
         square("via3", *end, 0.2, "vss")
-        path("m4", [(cx, cy), end], M4_W, "vss")
+        path("m4", [(cx, cy), end], 0.4, "vss")
 
-spine_x = [unit_box(1, 0)[2] + (PITCH - CAP) / 2, unit_box(1, columns - 1)[0] - (PITCH - CAP) / 2]
-first_y, last_y = (unit_box(1, 0)[1] + unit_box(1, 0)[3]) / 2, (unit_box(rows - 2, 0)[1] + unit_box(rows - 2, 0)[3]) / 2
-for r in range(1, rows - 1):
-    y = (unit_box(r, 0)[1] + unit_box(r, 0)[3]) / 2
-    path("m4", [(spine_x[0], y), (spine_x[1], y)], M4_W, "ref")
-path("m4", [(spine_x[0], first_y), (spine_x[0], last_y)], M4_W, "ref")
-path("m4", [(spine_x[1], last_y), (spine_x[1], T_IN[0])], M4_W, "ref")
-via3(spine_x[1], T_IN[0], "ref")
-via2(spine_x[1], T_IN[0], "ref")
-square("m3", spine_x[1], T_IN[0], 0.5, "ref")
-tracks["in.r1"][2].append(spine_x[1])
+first_x = (unit_box(1, 1)[0] + unit_box(1, 1)[2]) / 2
+last_x = (unit_box(1, columns - 2)[0] + unit_box(1, columns - 2)[2]) / 2
+spine_x = unit_box(0, SPINE_GAP)[2] + (PITCH - CAP) / 2
+for y in channels:
+    path("m4", [(first_x, y), (last_x, y)], M4_W, "ref")
+path("m4", [(spine_x, min(channels)), (spine_x, T_IN[0])], M4_W, "ref")
+via3(spine_x, T_IN[0], "ref")
+via2(spine_x, T_IN[0], "ref")
+square("m3", spine_x, T_IN[0], 0.5, "ref")
+tracks["in.r1"][2].append(spine_x)
 
 # ---------------------------------------------------------------- tracks, rails and ports
 
