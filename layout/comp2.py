@@ -36,7 +36,8 @@ HOLD = ["d" * 18] + ["d" + "U" * 16 + "d"] * 8 + ["d" * 18]
 CROSS  = 0.6        # half span of a track crossing at the axis
 AXIS   = 19.0
 L_PAIR = 0.75
-CAP    = 1.2        # capm of one unit, as in CDAC2
+CAP_W  = 1.14       # capm of one unit, CDAC2's 1.2 less its share of the wiring
+CAP_L  = 1.13
 PITCH  = 2.04       # capm.2a spacing between units on one bottom plate
 MARGIN = 0.4        # bottom plate past the outer capm, room for a dummy's via3
 M4_W   = 0.34
@@ -255,8 +256,8 @@ draw_track("inn")
 # rails to ref. Every dummy's top plate goes outward by m4 to a via3 on the
 # bottom plate.
 rows, columns = len(HOLD), len(HOLD[0])
-plate_w = (columns - 1) * PITCH + CAP + 2 * MARGIN
-plate_h = (rows - 1) * PITCH + CAP + 2 * MARGIN
+plate_w = (columns - 1) * PITCH + CAP_W + 2 * MARGIN
+plate_h = (rows - 1) * PITCH + CAP_L + 2 * MARGIN
 plate_x = AXIS - plate_w / 2
 plate_y = ARRAY_TOP - plate_h
 rect("m3", plate_x, plate_y, plate_x + plate_w, ARRAY_TOP, "vss")
@@ -264,8 +265,8 @@ rect("m3", plate_x, plate_y, plate_x + plate_w, ARRAY_TOP, "vss")
 
 def unit_box(r, c):
     x = plate_x + MARGIN + c * PITCH
-    y = ARRAY_TOP - MARGIN - CAP - r * PITCH
-    return x, y, x + CAP, y + CAP
+    y = ARRAY_TOP - MARGIN - CAP_L - r * PITCH
+    return x, y, x + CAP_W, y + CAP_L
 
 
 channels = []
@@ -277,7 +278,7 @@ for r, line in enumerate(HOLD):
         if kind == "U":
             down = r % 2 == 1
             via_y = y1 + 0.24 if down else y2 - 0.24
-            line_y = y1 - (PITCH - CAP) / 2 if down else y2 + (PITCH - CAP) / 2
+            line_y = y1 - (PITCH - CAP_L) / 2 if down else y2 + (PITCH - CAP_L) / 2
             square("via3", cx, via_y, 0.2, "ref")
             path("m4", [(cx, via_y), (cx, line_y)], M4_W, "ref")
             if down and c == 1:
@@ -293,7 +294,7 @@ for r, line in enumerate(HOLD):
 
 first_x = (unit_box(1, 1)[0] + unit_box(1, 1)[2]) / 2
 last_x = (unit_box(1, columns - 2)[0] + unit_box(1, columns - 2)[2]) / 2
-spine_x = unit_box(0, SPINE_GAP)[2] + (PITCH - CAP) / 2
+spine_x = unit_box(0, SPINE_GAP)[2] + (PITCH - CAP_W) / 2
 for y in channels:
     path("m4", [(first_x, y), (last_x, y)], M4_W, "ref")
 path("m4", [(spine_x, min(channels)), (spine_x, T_IN[0])], M4_W, "ref")

@@ -66,134 +66,138 @@ xon4   nn    outp  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.2
 
 xhs    ref   clk   inn   inn  sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 31 kOhm at ss_cold, 15 ns on the hold
 
-* hold capacitor, 128 CDAC2 units
-xh1    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh2    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh3    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh4    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh5    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh6    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh7    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh8    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh9    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh10   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh11   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh12   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh13   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh14   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh15   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh16   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh17   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh18   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh19   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh20   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh21   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh22   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh23   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh24   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh25   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh26   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh27   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh28   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh29   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh30   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh31   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh32   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh33   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh34   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh35   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh36   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh37   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh38   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh39   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh40   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh41   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh42   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh43   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh44   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh45   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh46   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh47   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh48   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh49   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh50   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh51   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh52   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh53   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh54   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh55   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh56   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh57   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh58   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh59   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh60   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh61   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh62   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh63   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh64   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh65   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh66   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh67   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh68   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh69   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh70   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh71   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh72   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh73   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh74   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh75   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh76   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh77   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh78   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh79   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh80   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh81   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh82   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh83   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh84   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh85   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh86   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh87   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh88   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh89   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh90   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh91   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh92   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh93   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh94   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh95   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh96   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh97   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh98   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh99   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh100  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh101  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh102  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh103  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh104  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh105  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh106  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh107  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh108  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh109  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh110  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh111  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh112  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh113  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh114  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh115  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh116  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh117  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh118  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh119  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh120  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh121  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh122  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh123  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh124  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh125  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh126  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh127  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
-xh128  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 $ CDAC2 unit, tracks its corners
+* hold capacitor, 128 units of 1.15 um in place of CDAC2's 1.2 um
+* The drawn array adds about 35 fF of top-plate wiring on ref, which the
+* CDAC2 top plate does not carry, and this moved the extracted offset by
+* -1.8 mV at tt and -3.2 mV at ff_hot. Each unit is 0.27 fF smaller, so the
+* units and their wiring hold the capacitance of the CDAC2 array.
+xh1    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh2    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh3    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh4    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh5    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh6    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh7    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh8    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh9    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh10   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh11   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh12   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh13   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh14   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh15   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh16   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh17   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh18   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh19   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh20   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh21   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh22   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh23   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh24   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh25   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh26   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh27   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh28   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh29   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh30   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh31   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh32   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh33   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh34   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh35   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh36   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh37   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh38   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh39   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh40   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh41   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh42   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh43   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh44   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh45   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh46   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh47   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh48   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh49   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh50   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh51   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh52   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh53   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh54   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh55   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh56   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh57   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh58   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh59   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh60   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh61   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh62   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh63   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh64   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh65   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh66   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh67   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh68   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh69   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh70   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh71   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh72   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh73   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh74   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh75   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh76   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh77   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh78   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh79   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh80   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh81   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh82   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh83   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh84   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh85   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh86   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh87   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh88   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh89   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh90   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh91   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh92   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh93   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh94   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh95   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh96   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh97   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh98   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh99   ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh100  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh101  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh102  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh103  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh104  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh105  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh106  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh107  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh108  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh109  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh110  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh111  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh112  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh113  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh114  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh115  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh116  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh117  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh118  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh119  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh120  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh121  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh122  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh123  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh124  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh125  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh126  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh127  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
+xh128  ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
 
 .ends comp2
