@@ -229,7 +229,7 @@ rect("nsdm", pair_dummy["x"] - 0.125, Y_PAIR - 0.125, 2 * AXIS - pair_dummy["x"]
 # beside its inn side. It and the hold array reach ref inside the n side's
 # clk trunk. Crossing that trunk on the input track gave ref 0.11 fF more
 # from clk than inp; inp still crosses the p side's trunk to its pin, which
-# stands for the switch's own 0.12 fF from clk on ref.
+# balances the switch's own 0.12 fF from clk on ref.
 track("inn", Y_INN, "inn")
 hold = island(HOLD_X, Y_HOLD, 1, 0.35, ["ref", "inn"], ["clk"], {"clk": "bot"},
               {"ref": "in.r1", "inn": "inn", "clk": "clk"}, [("clk", ("gate", 0))])
@@ -247,14 +247,14 @@ draw_track("inn")
 
 # ---------------------------------------------------------------- hold array
 
-# 128 units of CDAC2's capm on one vss bottom plate, in a ring of dummies.
-# Magic counts every m4 edge over the plate, over a capm too, so ref takes
-# as little m4 as the vias allow. Active rows face each other in pairs
-# across a channel. Each unit has one via3 at the middle of its channel edge
-# and a short strap to an m4 line along the channel, so every unit is wired
-# alike. One m4 spine in a column gap joins the lines and rises past the
-# rails to ref. Every dummy's top plate goes outward by m4 to a via3 on the
-# bottom plate.
+# 128 units, each CDAC2's capm less its share of the wiring, on one vss
+# bottom plate in a ring of dummies. Magic counts every m4 edge over the
+# plate, over a capm too, so ref takes as little m4 as the vias allow.
+# Active rows face each other in pairs across a channel. Each unit has one
+# via3 at the middle of its channel edge and a short strap to an m4 line
+# along the channel, so every unit is wired alike. One m4 spine in a column
+# gap joins the lines and rises past the rails to ref. Every dummy's top
+# plate goes outward by m4 to a via3 on the bottom plate.
 rows, columns = len(HOLD), len(HOLD[0])
 plate_w = (columns - 1) * PITCH + CAP_W + 2 * MARGIN
 plate_h = (rows - 1) * PITCH + CAP_L + 2 * MARGIN

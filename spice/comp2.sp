@@ -66,11 +66,12 @@ xon4   nn    outp  vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15  ad=0.2
 
 xhs    ref   clk   inn   inn  sky130_fd_pr__pfet_01v8_lvt w=1     l=0.35  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 31 kOhm at ss_cold, 15 ns on the hold
 
-* hold capacitor, 128 units of 1.15 um in place of CDAC2's 1.2 um
-* The drawn array adds about 35 fF of top-plate wiring on ref, which the
-* CDAC2 top plate does not carry, and this moved the extracted offset by
-* -1.8 mV at tt and -3.2 mV at ff_hot. Each unit is 0.27 fF smaller, so the
-* units and their wiring hold the capacitance of the CDAC2 array.
+* hold capacitor, 128 units of 1.14 x 1.13 um
+* The drawn array adds about 35 fF of top-plate wiring on ref, and with
+* full CDAC2 units this moved the extracted offset by -1.8 mV at tt and
+* -3.2 mV at ff_hot. Each unit is 0.28 fF below a CDAC2 unit at the low MIM
+* corner (0.34 fF at tt), so the units and their wiring hold the capacitance
+* of the CDAC2 array where it is smallest, at ff_hot.
 xh1    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
 xh2    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
 xh3    ref   vss   sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.13 $ CDAC2 unit less its wiring
