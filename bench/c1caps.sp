@@ -5,6 +5,7 @@
 
 .include ../spice/cdac1.sp
 .include ../spice/comp1.sp
+.include ../spice/colsar_wires.sp
 
 * One frame a group, in the order 4, 3, 2, 1, 0, a, b. Each frame tracks,
 * opens the top and C_h switches and then the input gates with the
@@ -130,6 +131,11 @@ xcdac1   vin vref top ref sum smp1_g smp1_gb tsw1_g tsw1_gb hsw1_g hsw1_gb
 +        dn1_g4 dn1_g3 dn1_g2 dn1_g1 dn1_g0 dn1_g5 dn1_g6 vdda vss cdac1
 
 xcomp1   top ref c1clk_g c1_p c1_n vdda vss comp1
+
+* wiring between the blocks, as in colsar_ana
+xwires1  vin top ref sum c1 c1_p c1clk_g dn1_g0 dn1_g1 dn1_g2 dn1_g3 dn1_g4 dn1_g5 dn1_g6
++        dpb1_0 dpb1_1 dpb1_2 dpb1_3 dpb1_4 dpb1_5 dpb1_6 hsw1_g hsw1_gb smp1_g smp1_gb tsw1_g tsw1_gb
++        vss colsar_wires1
 
 xld_p    c1_p  vss vss vddd vddd c1_pl    sky130_fd_sc_hd__inv_1
 xld_n    c1_n  vss vss vddd vddd c1_nl    sky130_fd_sc_hd__inv_1
