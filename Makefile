@@ -11,7 +11,7 @@ CONFIG  := signoff/colsar.toml
 COSIM   := build/cosim/colsar_cosim.so
 RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 
-LAYOUT  := build/layout/resamp.gds build/layout/comp1.gds
+LAYOUT  := build/layout/resamp.gds build/layout/comp1.gds build/layout/cdac2.gds
 
 .PHONY: all cosim layout layout-plot flow test logic conv8 signoff ron mismatch crossings comp-check plots clean
 

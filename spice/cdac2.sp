@@ -210,18 +210,4 @@ xrnd  bd   fixn   vss  vss   sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.12
 xtn   top  tsw    vcm  vss   sky130_fd_pr__nfet_01v8_lvt w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 25 kOhm at ss_cold, small injection
 xtp   top  tsw_b  vcm  vdd   sky130_fd_pr__pfet_01v8     w=1.0   l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ overlap as the NMOS
 
-* ------------------------------------------------------------ wire loads (estimates)
-
-cwtop  top  vss 20f
-cwvin  vin2 vss 10f
-cwbf   bf   vss 3f
-cwb5   b5   vss 2f
-cwb4   b4   vss 1.5f
-cwb3   b3   vss 1f
-cwb2   b2   vss 1f
-cwb1   b1   vss 1f
-cwb0   b0   vss 1f
-cwbd   bd   vss 1f
-cwwell well vss 10f
-
 .ends cdac2
