@@ -152,10 +152,12 @@ for c, unit in enumerate(SINGLE):
 # ---------------------------------------------------------------- top plate
 
 # One m4 line along the lower part of every active row, a via3 on every
-# active unit, and a spine in the gap beside each edge column. The right
-# spine carries the top plate up to the top switch.
-spine_l = (column_x[-1] + column_x[0]) / 2
-spine_r = (column_x[11] + column_x[12]) / 2
+# active unit, and a spine in every gap between columns. Magic adds the
+# spines' fringe to the plates beside them, so a spine in each gap gives
+# every column the same share. The right spine carries the top plate up to
+# the top switch.
+spines = [column_x[c] + PITCH_X / 2 for c in range(-1, 12)]
+spine_l, spine_r = spines[0], spines[-1]
 line_low, line_high = 0.12, 0.48
 for n, y in enumerate(row_y):
     rect("m4", spine_l - 0.3, y + line_low, spine_r + 0.3, y + line_high, "top")
@@ -163,8 +165,7 @@ for n, y in enumerate(row_y):
         if ROWS[n] == "S" and SINGLE[c] == "x":
             continue
         via3_at(column_x[c], y + (line_low + line_high) / 2, "top")
-Y_TOP_ZONE = ring_y2
-for x in (spine_l, spine_r):
+for x in spines:
     rect("m4", x - 0.3, row_y[0] + line_low, x + 0.3, row_y[-1] + line_high, "top")
 
 # ---------------------------------------------------------------- bottom-plate lines under the array
