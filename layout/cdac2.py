@@ -4,8 +4,8 @@
 
 import sys
 
-from draw import (BAR, SD, TRACK, check_spacing, contacts, draw_track, implant, island, labels, path, rail,
-                  rect, square, tap_pickups, track, tracks, trunk, via2, write)
+from draw import (SD, check_spacing, contacts, draw_track, implant, island, labels, path, rail, rect, square,
+                  tap_pickups, track, tracks, trunk, via2, write)
 
 OUT = "build/layout/cdac2.gds"
 
@@ -75,6 +75,7 @@ for n, kind in enumerate(ROWS):
 ring_top = row_y[-1] + CAP + 2 * ENC + 1.2
 row_y = [Y_ARRAY + r for r in row_y]
 ring_rows = [Y_ARRAY, Y_ARRAY + ring_top]
+big_rows = [n for n, k in enumerate(ROWS) if k == "B"]
 lower, upper = [n for n, k in enumerate(ROWS) if k == "M"]
 single_row = ROWS.index("S")
 
@@ -96,7 +97,6 @@ def via3_at(x, y, net):
 half = CAP / 2 + ENC
 for c in range(12):
     x = column_x[c]
-    big_rows = [n for n, k in enumerate(ROWS) if k == "B"]
     for n in big_rows:
         capm(x, row_y[n])
     for block in (big_rows[:4], big_rows[4:]):
@@ -115,15 +115,14 @@ ring_x1 = column_x[-1] - CAP / 2 - RING_EXT
 ring_x2 = column_x[12] + CAP / 2 + RING_EXT
 ring_y1 = ring_rows[0] - RING_EXT
 ring_y2 = ring_rows[1] + CAP + RING_EXT
+# Each dummy's top plate takes a via3 at its centre and an m4 strap outward
+# to a via3 on the ring's own plate.
 for c in (-1, 12):
     x = column_x[c]
     plate(ring_x1 if c < 0 else x - half, ring_y1, x + half if c < 0 else ring_x2, ring_y2, "vss")
-    for y in row_y + ring_rows:
+    edge = x + (-1 if c < 0 else 1) * (CAP / 2 + 0.24)
+    for y in row_y:
         capm(x, y)
-        # dummy top plate: centre via3, m4 outward to a via3 on the plate
-        edge = x + (-1 if c < 0 else 1) * (CAP / 2 + 0.24)
-        if y in ring_rows:
-            continue
         via3_at(x, y + CAP / 2, "vss")
         via3_at(edge, y + CAP / 2, "vss")
         rect("m4", min(x, edge) - 0.17, y + CAP / 2 - 0.17, max(x, edge) + 0.17, y + CAP / 2 + 0.17, "vss")
@@ -174,10 +173,9 @@ for x in spines:
 # mid units at 0, the single unit at +0.5. Below the ring they fan out to
 # 0.7 um and rise to m3 trunks that drop onto the collecting tracks.
 y_fan = ring_y1 - 0.5
-trunks = []         # (x, y_top, net)
+trunks = []         # (x, net)
 for c in range(12):
     x = column_x[c]
-    big_rows = [n for n, k in enumerate(ROWS) if k == "B"]
     vias = {"big": [(x - 0.5, row_y[big_rows[0]] + CAP + 0.42), (x - 0.5, row_y[big_rows[4]] + CAP + 0.42)],
             "mid": [(x, row_y[lower] - 0.26), (x, row_y[upper] + CAP + 0.26)],
             "single": [(x + 0.5, row_y[single_row] + CAP + 0.26)]}
@@ -220,11 +218,11 @@ for fx, net in trunks:
 
 # ---------------------------------------------------------------- switches
 
-# One slice a net, left to right: the reference NMOS and the input NMOS
-# in the bottom row, the input PMOS in the switched well above, with the
-# drains of both rows on the slice's own track pieces. The reference PMOS
-# row stands apart, under the collecting tracks. w holds the well devices
-# and the well tap, u the pull-up to vdd in a well of its own.
+# One slice a net, left to right: the input NMOS in the bottom row and the
+# input PMOS in the switched well above, with the drains of both rows on the
+# slice's own track pieces and a trunk up to the collecting tracks. w holds
+# the well devices and a well tap, u the pull-up to vdd in a well of its
+# own. The reference switches share the row under the collecting tracks.
 SLICES = "f543210dwu"
 UNITS = {"f": 64, "5": 32, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1, "d": 1}
 GATE_DN = {"5": "dn5", "4": "dn4", "3": "dn3", "2": "dn2", "1": "dn1", "0": "dn0", "d": "fixn"}
@@ -238,12 +236,14 @@ def fingers(units):
     return count, width / count
 
 
-def width_of(count, length):
-    return SD * (count + 1) + count * length
-
-
 def alternating(count, source, drain):
     return [source if n % 2 == 0 else drain for n in range(count + 1)]
+
+
+def ntap(x, y, height, net, name):
+    rect("tap", x, y, x + 0.42, y + height)
+    rect("nsdm", x - 0.125, y - 0.125, x + 0.545, y + height + 0.125)
+    contacts(x + 0.21, y, y + height, net, name)
 
 
 rails = [rail("vss", Y_RAIL, "vss", "psdm", 0.6, CELL_W - 0.6)]
@@ -257,12 +257,6 @@ track("t.vref", Y_VREF, "vref")
 nmos, lvt, plain_p = [], [], []
 slice_span = {}
 x = 1.0
-
-
-def ntap(x, y, height, net, name):
-    rect("tap", x, y, x + 0.42, y + height)
-    rect("nsdm", x - 0.125, y - 0.125, x + 0.545, y + height + 0.125)
-    contacts(x + 0.21, y, y + height, net, name)
 
 
 # well tap at the left end of the input PMOS row; the other sits in slice w
@@ -289,9 +283,7 @@ for key in SLICES:
                         {"vin2": "l.vin2", "well": "m.well", "smp_b": "g2.smp_b"}, [("smp_b", ("gate", 0))])
         plain_p.append(well_p)
         tap_x = well_p["end"] + 0.5
-        rect("tap", tap_x, Y_L, tap_x + 0.42, Y_L + 1.0)
-        rect("nsdm", tap_x - 0.125, Y_L - 0.125, tap_x + 0.545, Y_L + 1.125)
-        contacts(tap_x + 0.21, Y_L, Y_L + 1.0, "well", "m.well")
+        ntap(tap_x, Y_L, 1.0, "well", "m.well")
         well_end = tap_x + 0.42
         x = well_end + 1.9
     else:
@@ -300,14 +292,11 @@ for key in SLICES:
         pull_up = island(x, Y_L, 2.0, 0.5, ["vdd", "well"], ["smp"], {"smp": "top"},
                          {"vdd": "u.vdd", "well": "m.well", "smp": "g2.smp"}, [("smp", ("gate", 0))])
         tap_x = pull_up["end"] + 0.4
-        rect("tap", tap_x, Y_L, tap_x + 0.42, Y_L + 2.0)
-        rect("nsdm", tap_x - 0.125, Y_L - 0.125, tap_x + 0.545, Y_L + 2.125)
-        contacts(tap_x + 0.21, Y_L, Y_L + 2.0, "vdd", "u.vdd")
+        ntap(tap_x, Y_L, 2.0, "vdd", "u.vdd")
         implant("psdm", [pull_up], 0.125)
         rect("nwell", x - 0.18, Y_L - 0.18, tap_x + 0.6, Y_L + 2.18)
         x = tap_x + 0.42
     slice_span[key] = (start, x)
-print(f"cdac2.py: switch row ends at {x:.2f} um", {k: (round(a, 2), round(b, 2)) for k, (a, b) in slice_span.items()})
 if x > CELL_W - 0.9:
     sys.exit("cdac2.py: the switch slices do not fit the column")
 
@@ -316,12 +305,10 @@ implant("psdm", lvt + plain_p, 0.125)
 implant("lvtn", lvt, 0.18)
 rect("nwell", 1.0 - 0.18, Y_L - 0.18, well_end + 0.18, Y_L + 2.18)
 
-# reference PMOS, in a well on vref, with its tap at the left end
+# reference PMOS, in a well on vref with a tap at each end
 ref = []
 x = 1.0
-rect("tap", x, Y_R, x + 0.42, Y_R + 2.0)
-rect("nsdm", x - 0.125, Y_R - 0.125, x + 0.545, Y_R + 2.125)
-contacts(x + 0.21, Y_R, Y_R + 2.0, "vref", "t.vref")
+ntap(x, Y_R, 2.0, "vref", "t.vref")
 x += 0.42 + 0.6
 for key in GATE_DP:
     net = NETS[key]
