@@ -11,10 +11,10 @@
 * conversion. Each bit then goes to vref and back through its own drivers,
 * and its weight is the top-plate step over vref. The up and down steps are
 * averaged, which takes out a steady drift of the floating top plate. The
-* sampled level puts the top plate 32 LSB under vcm before the bits move,
-* so that bit 5 swings it evenly about vcm. The fixed units' weight comes
-* from the code step, with every bottom plate's sampled level read just
-* before it. A charge of 10 fC put on and taken off the top plate at the
+* sampled level puts the top plate half of bit 5 under vcm before the bits
+* move, so that bit 5 swings it evenly about vcm. The fixed units' weight
+* comes from the code step, with every bottom plate's sampled level read
+* just before it. A charge of 10 fC put on and taken off the top plate at the
 * end gives its whole capacitance.
 .param vamp   = 0.63
 .param tedge  = 100p
