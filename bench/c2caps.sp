@@ -5,6 +5,7 @@
 
 .include ../spice/cdac2.sp
 .include ../spice/comp2.sp
+.include ../spice/colsar_wires.sp
 
 * The array samples a fixed amplifier level, the top switch opens, and on
 * the code edge the fixed units go to vref and the bits to vss, as in a
@@ -113,6 +114,11 @@ xcdac2   amp vref vcm top2 smp2_g smp2_gb tsw2_g tsw2_gb fix2_pb fix2_n
 
 * comparator 2 in reset, its hold switch on vcm
 xcomp2   top2 vcm c2clk_g c2_p c2_n vdda vss comp2
+
+* wiring between the blocks, as in colsar_ana; the amplifier's controls are static here
+xwires2  amp top2 c2 c2_p c2clk_g dn2_g0 dn2_g1 dn2_g2 dn2_g3 dn2_g4 dn2_g5
++        dpb2_0 dpb2_1 dpb2_2 dpb2_3 dpb2_4 dpb2_5 fix2_n fix2_pb vss vss vss vss smp2_g smp2_gb
++        tsw2_g tsw2_gb vss colsar_wires2
 
 .options reltol=1e-5 vntol=1e-8
 .save v(top2) v(vref) v(xcdac2.bf) v(xcdac2.b5) v(xcdac2.b4) v(xcdac2.b3) v(xcdac2.b2)
