@@ -41,8 +41,7 @@ build/layout/%.gds: layout/%.py
 
 # doc/plots/*_layout.png are committed; remake them after a layout change.
 layout-plot: $(LAYOUT)
-	$(PYTHON_EXE) doc/plots/resamp_layout.py
-	$(PYTHON_EXE) doc/plots/comp1_layout.py
+	for cell in resamp comp1 cdac1 cdac2 comp2; do $(PYTHON_EXE) doc/plots/block_layout.py $$cell || exit 1; done
 
 # Column floorplan and the wiring between the drawn blocks. spice/colsar_wires.sp
 # and doc/plots/column_floorplan.png are committed; remake them after a layout
@@ -73,7 +72,8 @@ conv8: cosim layout
 	$(SIGNOFF) sim $(CONFIG) conv8 --corner tt
 
 signoff: cosim layout
-	for config in $(CONFIG) signoff/resamp.toml signoff/comp1.toml; do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
+	for config in $(CONFIG) signoff/resamp.toml signoff/comp1.toml signoff/cdac1.toml signoff/cdac2.toml \
+	    signoff/comp2.toml; do $(SIGNOFF) run $$config -j $(JOBS) || exit 1; done
 
 # Recorded design sweeps, outside CI
 ron:

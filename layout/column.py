@@ -215,9 +215,10 @@ def where(placed, ports, cell, port):
 
 
 def runs(placed, ports, reaches, row_cells):
-    """Every run as {net: (style, length in um, stage, open sides)} and the
-    couplings between neighbouring runs as [(net, net, aF)]."""
-    found, coupled = {}, []
+    """Every run as {net: (style, length in um, stage, open sides)}, the
+    couplings between neighbouring runs as [(net, net, aF)], and the signal
+    runs' paths for the plot as [(net, [(x, y), ...])]."""
+    found, coupled, drawn = {}, [], []
     row_nets = {net for cells in row_cells.values() for cell in cells for net in cell[1:3]}
 
     # Between blocks, and vin from the top of the strip. The part of a run
@@ -241,6 +242,8 @@ def runs(placed, ports, reaches, row_cells):
         stage = 2 if STACK.index(low_cell) < STACK.index("resamp") else 1
         found[net] = ("crossing" if between else "shielded", high_edge - low_edge, stage, 0)
         found[net + " inside"] = ("over_array", inside, stage, 2)
+        drawn.append((net, [(low_x, low_y), (low_x, (low_edge + high_edge) / 2),
+                            (high_x, (low_edge + high_edge) / 2), (high_x, high_y)]))
 
     # from each driver row to the ports that its cells drive or read, and the
     # comparator outputs down to the sequencer
@@ -257,6 +260,7 @@ def runs(placed, ports, reaches, row_cells):
             if net not in reaches:
                 top = placed["colsar_seq"][1] + placed["colsar_seq"][3]
                 found[net] = ("over_array", row_y - top, stage, 2)
+                drawn.append((net, [(STRIP - 1.0, row_y), (STRIP - 1.0, top)]))
         lines.sort()
         for n, (px, net, length, up) in enumerate(lines):
             neighbours = [other for other in ([lines[n - 1]] if n else []) + lines[n + 1:n + 2]
@@ -266,7 +270,7 @@ def runs(placed, ports, reaches, row_cells):
                     spacing = max(other[0] - px - WIDTH["m2"], WIDTH["m2"])
                     coupled.append((net, other[1], coupling_per_um("m2", spacing) * min(length, other[2])))
             found[net] = ("gate", length, stage, 2 - len(neighbours))
-    return found, coupled
+    return found, coupled, drawn
 
 # ---------------------------------------------------------------- outputs
 
@@ -305,42 +309,69 @@ def column_height(placed):
     return max(y + h for _, y, _, h in placed.values())
 
 
-def plot(placed, found):
+def bus_lines(row_cells, reaches):
+    """{row: number of sequencer lines that reach it}, outputs to the sequencer included."""
+    return {row: len({end for _, net, source, _ in cells for end in (source, net) if end not in reaches})
+            for row, cells in row_cells.items()}
+
+
+def plot(placed, drawn, buses):
+    """The stack drawn lying down, the sequencer at the left, with the signal
+    runs and the sequencer's lines to each driver row."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.patches import Rectangle
 
-    colours = {"colsar_seq": "#d9d9d9", "comp1": "#9ecae1", "comp2": "#9ecae1", "cdac1": "#fdd0a2",
-               "cdac2": "#fdd0a2", "resamp": "#c7e9c0"}
-    figure, axes = plt.subplots(figsize=(3.2, 9.5))
+    fills = {"colsar_seq": "#d9d9d9", "comp1": "#9ecae1", "comp2": "#9ecae1", "cdac1": "#fdd0a2",
+             "cdac2": "#fdd0a2", "resamp": "#c7e9c0"}
+    lines = {"vin": "#6a3d9a", "top": "#e31a1c", "ref": "#fb6a4a", "sum": "#238b45", "amp": "#2171b5",
+             "top2": "#e31a1c", "c1": "#525252", "c2": "#525252"}
+    figure, axes = plt.subplots(figsize=(11, 3.4))
     for name, (x, y, width, height) in placed.items():
-        face = colours.get(name, "#f2f2f2")
-        axes.add_patch(Rectangle((x, y), width, height, facecolor=face, edgecolor="black", linewidth=0.6))
-        label = "sequencer" if name == "colsar_seq" else name
-        size = 6 if name.startswith("drivers") else 8
-        axes.text(x + width / 2, y + height / 2, label, ha="center", va="center", fontsize=size)
-    axes.set_xlim(-2, STRIP + 2)
-    axes.set_ylim(-5, column_height(placed) + 5)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
+        axes.add_patch(Rectangle((y, x), height, width, facecolor=fills.get(name, "#f2f2f2"),
+                                 edgecolor="black", linewidth=0.6))
+        if not name.startswith("drivers"):
+            axes.text(y + height / 2, x + width - 3, "sequencer" if name == "colsar_seq" else name,
+                      ha="center", va="top", fontsize=8)
+    for net, points in drawn:
+        xs, ys = zip(*points)
+        axes.plot(ys, xs, color=lines.get(net, "black"), linewidth=1.4)
+        axes.text(sum(ys) / len(ys), max(xs) + 0.8, net, fontsize=7, ha="center", color=lines.get(net, "black"))
+
+    # the sequencer's lines to each driver row, one band a row along the lower edge
+    top = placed["colsar_seq"][1] + placed["colsar_seq"][3]
+    for n, (row, count) in enumerate(sorted(buses.items())):
+        if count:
+            x = 1.0 + 2.2 * n
+            axes.plot([top, placed[row][1]], [x, x], color="#ff7f00", linewidth=2.0, alpha=0.8)
+            axes.text(placed[row][1] + 1.5, x, f"{count} lines to {row}", fontsize=6, va="center",
+                      color="#d95f02", ha="right" if n % 2 else "left")
+    axes.set_ylim(-1, STRIP + 1)
+    axes.set_xlim(-5, column_height(placed) + 5)
+    axes.set_aspect(3.0)
+    axes.set_xlabel("um along the column (the strip's width drawn three times its scale)")
     axes.set_ylabel("um")
-    axes.set_title(f"column strip, {STRIP:.0f} x {column_height(placed):.0f} um", fontsize=9)
+    axes.set_title(f"colsar column strip, {STRIP:.0f} x {column_height(placed):.0f} um, placed and not routed",
+                   fontsize=9)
     figure.tight_layout()
-    figure.savefig(PLOT, dpi=110)
+    figure.savefig(PLOT, dpi=120)
 
 
 def main(argv):
     placed, ports, blocks, reaches, row_cells = place()
-    found, coupled = runs(placed, ports, reaches, row_cells)
+    found, coupled, drawn = runs(placed, ports, reaches, row_cells)
+    buses = bus_lines(row_cells, reaches)
     WIRES.write_text(wires_netlist(placed, found, coupled))
     height = column_height(placed)
     print(f"column: {STRIP:.2f} x {height:.1f} um, {STRIP * height:.0f} um2, wiring in {WIRES}")
     for name in STACK:
         x, y, width, h = placed[name]
         print(f"  {name:10} y {y:7.2f} to {y + h:7.2f} um, {width:.2f} um wide")
+    for row, count in sorted(buses.items()):
+        print(f"  {count} sequencer lines to {row}")
     if "--plot" in argv[1:]:
-        plot(placed, found)
+        plot(placed, drawn, buses)
         print(f"  floorplan in {PLOT}")
     return 0
 
