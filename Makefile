@@ -50,7 +50,7 @@ wires: layout
 	$(PYTHON) layout/column.py --plot
 
 wires-check: layout
-	$(PYTHON) layout/column.py
+	$(PYTHON_EXE) layout/column.py
 	git diff --exit-code spice/colsar_wires.sp || { echo "spice/colsar_wires.sp is stale: run make wires" >&2; exit 1; }
 
 # ---------------------------------------------------------------- sequencer through ORFS
