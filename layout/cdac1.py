@@ -32,6 +32,7 @@ CELL_W = 39.2
 AXIS   = CELL_W / 2
 UNIT   = 5.28       # bottom plate width, capm 5 x 5 inside
 INSET  = 0.14
+CAP_TRIM = 0.12     # each unit's capm 4.88 um wide, as in spice/cdac1.sp
 FOOT   = 0.55       # bottom plate margin under the capm, for the feeder via
 PLATE  = 5.0 + INSET + FOOT
 GAP    = 1.2        # bottom-plate gap (capm.2b)
@@ -166,7 +167,8 @@ def draw_half(table):
             upper, lower = plates(unit)
             cx = x + UNIT / 2
             rect("m3", x, y, x + UNIT, y + PLATE, lower)
-            rect("capm", x + INSET, cap_y1, x + UNIT - INSET, cap_y2)
+            trim = 0.0 if unit == "d" else CAP_TRIM
+            rect("capm", x + INSET, cap_y1, x + UNIT - INSET - trim, cap_y2)
 
             # dummy: top plate to its own bottom plate, which joins the next
             # dummy or, inside the array, a feeder up to the shield

@@ -6,54 +6,56 @@
 +   dpb4 dpb3 dpb2 dpb1 dpb0 dpba dpbb dn4 dn3 dn2 dn1 dn0 dna dnb vdd vss
 
 * ------------------------------------------------------------ sampling array
-* 5.0 x 5.0 um units, top plate (c0) on top
+* 4.88 x 5.0 um units, top plate (c0) on top. The top-plate m4 over each
+* drawn unit adds 1.26 fF from top to its bottom plate, so each unit is
+* 0.12 um narrower than 5 um and the interstage gain C_DAC1/C_f stays 8.
 
 * bit 4, 16 units
-xc4_01 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_02 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_03 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_04 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_05 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_06 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_07 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_08 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_09 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_10 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_11 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_12 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_13 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_14 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_15 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc4_16 top b4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc4_01 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_02 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_03 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_04 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_05 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_06 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_07 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_08 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_09 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_10 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_11 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_12 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_13 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_14 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_15 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc4_16 top b4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * bit 3, 8 units
-xc3_01 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc3_02 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc3_03 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc3_04 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc3_05 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc3_06 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc3_07 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc3_08 top b3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc3_01 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc3_02 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc3_03 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc3_04 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc3_05 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc3_06 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc3_07 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc3_08 top b3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * bit 2, 4 units
-xc2_01 top b2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc2_02 top b2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc2_03 top b2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc2_04 top b2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc2_01 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc2_02 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc2_03 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc2_04 top b2 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * bit 1, 2 units
-xc1_01 top b1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xc1_02 top b1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc1_01 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xc1_02 top b1 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * bit 0, 1 unit
-xc0_01 top b0 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xc0_01 top b0 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * half-units A and B, two units in series
-xca_1 top ma sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xca_2 ma  ba sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xcb_1 top mb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xcb_2 mb  bb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xca_1 top ma sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xca_2 ma  ba sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xcb_1 top mb sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xcb_2 mb  bb sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * ------------------------------------------------------------ reference array C_h
 * A copy of the sampling array. Each group reaches its rail through a device
@@ -64,51 +66,51 @@ xcb_2 mb  bb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
 * offset by at most half of what an all-NMOS C_h would give.
 
 * group 4, 16 units
-xh4_01 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_02 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_03 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_04 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_05 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_06 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_07 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_08 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_09 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_10 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_11 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_12 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_13 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_14 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_15 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh4_16 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh4_01 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_02 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_03 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_04 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_05 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_06 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_07 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_08 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_09 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_10 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_11 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_12 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_13 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_14 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_15 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh4_16 ref hb4 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * group 3, 8 units
-xh3_01 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh3_02 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh3_03 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh3_04 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh3_05 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh3_06 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh3_07 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh3_08 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh3_01 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh3_02 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh3_03 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh3_04 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh3_05 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh3_06 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh3_07 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh3_08 ref hb3 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * group 2, 4 units
-xh2_01 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh2_02 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh2_03 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh2_04 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh2_01 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh2_02 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh2_03 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh2_04 ref hb2 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * group 1, 2 units
-xh1_01 ref hb1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xh1_02 ref hb1 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh1_01 ref hb1 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xh1_02 ref hb1 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * group 0, 1 unit
-xh0_01 ref hb0 sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xh0_01 ref hb0 sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * half-units A and B
-xha_1 ref hma sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xha_2 hma hba sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xhb_1 ref hmb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
-xhb_2 hmb hbb sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0
+xha_1 ref hma sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xha_2 hma hba sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xhb_1 ref hmb sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
+xhb_2 hmb hbb sky130_fd_pr__cap_mim_m3_1 w=4.88 l=5.0
 
 * ------------------------------------------------------------ input gates
 * NMOS on smp, LVT PMOS on smp_b in the switched well. Widths follow the
