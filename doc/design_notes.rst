@@ -1052,3 +1052,135 @@ not the code widths. The ramp now passes each end by 16 LSB. On the same
 block runs the largest DNL became 0.32 LSB (tt), 0.36 LSB (ss_cold) and
 0.31 LSB (ff_hot), and a test converts an ideal converter 4 LSB low with
 both ramps.
+
+11. Drawn column
+================
+
+CDAC1 with C_h, CDAC2 and comparator 2 are drawn by layout/cdac1.py,
+layout/cdac2.py and layout/comp2.py, and each is signed off alone by its
+own configuration. The figures below come from ``signoff run`` of those
+configurations and from ``signoff sim`` runs of their benches, at the
+commits named; the whole converter's figures are in section 9 and in the
+datasheet.
+
+11.1 CDAC1 array and its rules
+------------------------------
+
+The 35 units of CDAC1 and the 35 of C_h form one array of 20 rows, CDAC1
+left of the axis and C_h its mirror image, each half two columns wide with
+a side dummy column, a channel for the bottom-plate buses and dummy rows
+at both ends. Every group but group 0 is a common centroid. Each unit
+carries the same m4 spine over its own capm, which joins the spines above
+and below it, and the gaps between plates hold no other m3.
+
+Magic wants 1.34 um from a capm to any m3 that is not its own plate, so a
+vss mesh in the 1.2 um plate gaps failed DRC (capm.11); the gaps stay empty
+and the channel shield is the side dummy's plate, widened. A trunk via
+0.7 um from the bottom dummy plate failed capm.2b_a, and the array moved up
+0.6 um. LVS then refused the estimated wire loads of the netlist, which
+were removed; it found the top net in two pieces where the half-units break
+the column spines (now joined over the channel shield) and vss reached
+only through the substrate (an m3 trunk at x = 0.9 um). LVS passed while
+the dummies and the channel shields still floated: the extraction showed
+them, with 31 fF to top, and an m2 step now ties them to the axis shield.
+
+11.2 CDAC1 weights through the real drivers
+-------------------------------------------
+
+c1caps now runs one frame a group through the stage-1 driver cells of the
+assembly, with comparator 1 in reset, and reads each group's weight as the
+step of top minus ref over vref, with the top plates centred on 0.75 V. At
+the default tolerances the top plates crept by 0.2 mV after each edge and
+the schematic read 0.056 LSB of error; reltol 1e-6 brings that to
+0.013 LSB. On the extraction the largest group error is 0.10, 0.09 and
+0.12 LSB (tt, ss_cold, ff_hot; ``signoff run signoff/cdac1.toml`` on
+commit 6b33e57), against 0.013 LSB on the schematic. The planted route
+slip, a top spur 30 um down the MSB slice over and beside group 4's
+bottom-plate trunk, reads 0.74 to 1.03 LSB; in m4 over the trunk alone it
+moved the weight by only 0.25 LSB, which the row would not have caught.
+
+11.3 Interstage gain of the drawn CDAC1
+---------------------------------------
+
+With CDAC1 extracted in every bench, rastep read residue steps 2.2 % too
+large: 5.5 mV of error against the 1.9 mV of residue_settling at tt, and
+a model DNL of 0.72 LSB (runs ``signoff sim signoff/colsar.toml model
+--corner tt`` on commit 7e3199f). The extraction holds 20.13 fF from top
+to b4 and 10.03 fF to b3, 1.26 fF a unit: Magic counts each unit's m4
+spine over its capm as capacitance to the bottom plate, so C_DAC1 grew
+against C_f, whose trim (section 5.10) was made with the schematic CDAC1.
+Every unit of CDAC1 and C_h is now 4.88 um wide, 0.12 um less, which takes
+off 1.26 fF at tt (the kit's 2.0 fF/um2 and 0.19 fF/um). rastep then reads
+0.55, 1.27 and 0.87 mV (tt, ss_cold, ff_hot; commit 5e8923b) and the model
+DNL 0.38 LSB at tt. The wiring does not follow the MIM's cap corners, so
+the trim is exact at tt and leaves 0.2 % at the cap corners.
+
+11.4 CDAC2 array
+----------------
+
+capm.2b asks for 1.2 um of metal 3 between the bottom plates of different
+nets, so CDAC2's 1.2 um units cannot sit at the 0.84 um capm spacing, as
+the plan assumed. Units of one net share a plate within a column (2.04 um
+pitch) and columns stand 2.68 um apart, so 12 columns fit the strip and
+the array needs 11 rows and a ring: the block is 39.3 x 57.9 um against
+the 38 x 30 um of the plan. With m4 spines only beside the fixed group's
+columns, those columns took more fringe and the fixed group read 0.27 to
+0.44 LSB; a spine in every column gap brought it to 0.02 LSB and the bits'
+largest error to 0.04 to 0.06 LSB (``signoff run signoff/cdac2.toml`` on
+commit 9676a6f). The first c2caps moved the bits one edge after the fixed
+units, so the floating bottom plates followed the top plate up; both now
+move on the same code edge, as the sequencer does.
+
+11.5 Comparator 2 and its hold array
+------------------------------------
+
+On its first extraction comparator 2 read -4.9, -3.5 and -7.8 mV of
+systematic offset (tt, ss_cold, ff_hot) behind the schematic CDAC2. Two
+causes were confirmed on edited copies of the extraction: 49 fF of m4
+wiring on ref, about 43 uV a fF at tt and 79 uV at ff_hot, and 0.32 fF
+from clk onto ref against 0.19 fF onto inp. The hold units are now wired
+through channel lines and the hold switch sits inside the clk trunks,
+which leaves 35.6 fF of wiring on ref and 0.20 against 0.19 fF of clk
+coupling, and each hold unit is 1.14 x 1.13 um, smaller by its share of
+the wiring. Cutting the bottom plate under the ref lines would have saved
+3 fF but failed capm.2b and capm.11.
+
+That trim was made against the schematic CDAC2 with its 20 fF wire
+estimate. Once CDAC2 was drawn and lost the estimate, comparator 2 behind
+the schematic CDAC2 read -4.8 mV at ff_hot (``signoff run
+signoff/comp2.toml`` on commit e96d618). The drawn CDAC2 carries 64 fF of
+its own top-plate wiring, so comp2.toml now drives comparator 2 from the
+extracted CDAC2 and the column wiring, as the converter does, and reads
+within the 4 mV of its rows at every corner. In the converter's own
+configuration, with all five blocks extracted, s2off reads 0.34 and
+0.11 mV at tt, -0.10 and -0.65 mV at ss_cold and 0.49 and 0.39 mV at
+ff_hot.
+
+11.6 Column floorplan and wiring
+--------------------------------
+
+layout/column.py stacks the sequencer, the five blocks and four rows of
+driver cells in the 40 um strip and writes the capacitance of every run
+between them into spice/colsar_wires.sp, from the blocks' port labels and
+Magic's extraction rules. The drawn ports decide the stack: CDAC2 is
+placed upside down so that its top plate faces comparator 2 and its
+switches face their drivers, and comparator 2 mirrored so that its inp
+lies under CDAC2's top-plate port. The runs inside the blocks, from a
+block's edge to its port, are counted as m5 over the block's m4.
+
+The sequencer's outputs are the open part of the plan: 17 lines run from
+it to the stage-1 drivers past comparator 2, CDAC2 and the amplifier, and
+17 to the stage-2 drivers past comparator 2 and CDAC2. Over a MIM array
+only metal 5 is free, and at its 3.2 um pitch the strip holds 12 lines,
+so the plan does not route yet. A 46 um strip with a channel beside the
+blocks, or the stage-1 SAR register placed beside CDAC1, would close it.
+In the benches these lines are driven from ideal bridges, so their load
+is left out of the wiring netlist.
+
+11.7 Sequencer floorplan
+------------------------
+
+flow/config.mk gave the sequencer a die 44.16 um wide. The die is now
+40.02 um wide (77 sites in the core) and 266.56 um high, and the flow still
+meets timing: setup slack 0.62 ns, hold slack 0.20 ns and no violation
+(``make flow`` on commit 1735a7f).
