@@ -4,9 +4,8 @@ colsar design notes
 
 Each note records a failure met during design, its cause and the fix. The
 figures come from the schematic with estimated wire loads, except where a
-note says that the residue amplifier core or comparator 1 was extracted
-(sections 5.8 to 5.10, 6.6, 8 and 9, and every whole-converter figure since
-each was drawn). A figure
+note says that a block was extracted (sections 5.8 to 5.10, 6.6, 8, 9 and
+11, and every whole-converter figure since each block was drawn). A figure
 given with a bench name comes from that bench; the others come from scratch
 runs made while designing the block, which are not kept in the project.
 

@@ -306,19 +306,22 @@ The table gives each failing case, its severity, the fix and its coverage.
      - The sequencer's floorplan (44.16 um wide) is wider than the 40 um
        column strip.
      - minor
-     - Not fixed yet. It belongs to the column floorplan, the next part of
-       the work.
-     - not covered yet
+     - The sequencer's die is 40.02 um wide and 266.56 um high, and the
+       column floorplan stacks it with the drawn blocks in the 40 um strip.
+     - flow_setup_slack, flow_hold_slack, flow_violations; the floorplan
+       (make wires, doc/plots/column_floorplan.png)
    * - P1
      - A circuit fault that patches only a netlist stops reaching any
        bench once its block is simulated from its extraction.
      - serious
-     - The comparator-1 fault patches spice/comp1.sp and layout/comp1.py
-       alike and rebuilds the layout. The CDAC1 fault follows when CDAC1
-       is drawn, the next part of the work. The resamp fault applies
-       without fuzz.
+     - The comparator-1 and CDAC1 faults each patch the block's netlist
+       and its layout script alike and rebuild the layout. A second CDAC1
+       fault, a top-plate route beside the MSB group's bottom-plate trunk,
+       passes DRC and LVS. Every fault patch applies without fuzz.
      - comparator1_systematic_offset under its fault (extracted comp1);
-       lvs of resamp.toml under its fault
+       model_sndr_cdac1 under the MSB fault (extracted CDAC1);
+       group_weights of cdac1.toml under the route slip; lvs of
+       resamp.toml under its fault
    * - P2
      - Residue steps made by switching CDAC1 groups measure the group
        weights, so wiring on a drawn CDAC1 would move the amplifier row.
@@ -337,16 +340,22 @@ The table gives each failing case, its severity, the fix and its coverage.
      - Neither the CDAC1 weight bench nor c1off sees what a drawn CDAC1 and
        C_h add through their switching lines.
      - serious
-     - Not fixed yet: it comes with the drawn CDAC1, the next part of the
-       work.
-     - not covered yet
+     - c1caps switches each group through the stage-1 driver cells and
+       reads top minus ref on the extracted CDAC1, and the model takes
+       those weights. c1off prints the stage-1 trip level in input LSB at
+       both trial codes.
+     - group_weights of cdac1.toml, model_sndr_cdac1, stage1_trip_level
    * - P5
      - Once the blocks are drawn, the wiring between them carries no
        estimate.
      - serious
-     - Not fixed yet: a wiring netlist from the column floorplan comes
-       with the next part of the work.
-     - not covered yet
+     - layout/column.py writes spice/colsar_wires.sp from the floorplan,
+       the blocks' ports and Magic's rules; the assembly and the block
+       benches include it, and raloop and ranoise load the amplifier with
+       the extracted CDAC1 and CDAC2. The sequencer's 34 control lines
+       have no channel past the stage-2 blocks yet (design notes, 11.6).
+     - every row of colsar.toml; CI checks that the netlist is current
+       (make wires-check)
 
 3. Not shown either way
 =======================
