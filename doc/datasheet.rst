@@ -462,7 +462,8 @@ A reset test (tb/colsar_reset_tb.sv) drives every input to a known level,
 asserts and releases rst_n and counts the output bits that are X or Z. The
 flow (flow/run.py) takes the sequencer through the stock OpenROAD flow on
 sky130hd at 32 MHz, at the kit's ss (-40 C, 1.60 V) and ff (-40 C, 1.95 V)
-libraries with a 5 % derate, into a strip 44.2 um wide and 239.4 um high.
+libraries with a 5 % derate, into a die 40.0 um wide and 266.6 um high,
+which fits the column strip.
 
 7. Application notes
 ====================
@@ -521,3 +522,82 @@ mismatch) has a systematic offset of 0.11, 0.49 and -0.08 mV at trial code
 same run.
 
 .. image:: plots/comp1_layout.png
+
+8.3 CDAC1 with C_h
+------------------
+
+CDAC1 and its reference array C_h are drawn by layout/cdac1.py as one cell
+38.6 um wide and 190.6 um high (7358 um2). The 35 units of CDAC1 (groups of
+16, 8, 4, 2 and 1 units and the two half-units, each two units in series)
+and the 35 of C_h form one MIM array of 20 rows with dummy rows at both
+ends and a dummy column at each side. CDAC1 lies left of the axis and C_h
+is its mirror image, and every group but group 0 is a common centroid.
+Each unit carries the same m4 spine over its own top plate, and each unit
+is drawn 4.88 um wide so that with the 1.26 fF that the spine adds to its
+bottom plate the interstage gain stays 8 (design notes, section 11.3). The
+top and ref lines run down the axis over a vss shield to the top and C_h
+switches at the lower end, where sum leaves the cell. Below the array each
+group has its own slice of switches: the input transmission gates on
+their switched n-well, the reference PMOS on the vref well and the
+reference NMOS, with the C_h series devices in the mirrored slices.
+
+.. image:: plots/cdac1_layout.png
+
+8.4 CDAC2
+---------
+
+CDAC2 is drawn by layout/cdac2.py in a cell 39.3 um wide and 57.9 um high
+(2277 um2). The kit's 1.2 um spacing between bottom plates of different
+nets sets the array: units of one net share a plate within a column, 12
+columns fit the strip, and the array has 11 rows and a dummy ring, every
+bit centred in both directions. The top plate is wired by an m4 line along
+each row and an m4 spine in every column gap, so that every column sees
+the same fringe. The input gates, the reference switches and the
+bottom-plate tracks lie on one side of the array and the top switch on the
+other.
+
+.. image:: plots/cdac2_layout.png
+
+8.5 Comparator 2
+----------------
+
+Comparator 2 and its hold array are drawn by layout/comp2.py as one cell
+37.4 um wide and 40.9 um high (1529 um2). The core repeats comparator 1's:
+a common-centroid input pair with dummies, the latch and precharge
+mirrored about the pair's axis and the tail on it. The 128 hold units lie
+below the core in an 18 x 10 array with a ring of dummies. Each hold unit
+is 1.14 x 1.13 um, smaller than a CDAC2 unit by its share of the 35.6 fF of
+wiring on ref, so that ref and inp carry about the same capacitance.
+
+.. image:: plots/comp2_layout.png
+
+8.6 Column floorplan
+--------------------
+
+The column stacks the sequencer's placed macro, comparator 2, CDAC2, the
+amplifier core, CDAC1 and comparator 1 in one strip 40.0 um wide, with
+four rows of switch-driver cells beside the switches they drive. It is
+706 um high (28255 um2). The floorplan is placed and not routed. It is
+drawn by layout/column.py (``make wires``), which also writes the wiring
+netlist spice/colsar_wires.sp from the blocks' port labels and Magic's
+sky130A extraction rules at nominal cap. The assembly and the block
+benches include it. The table gives the signal runs.
+
+==========  ==================================  ==========  =========
+Run         Between                             Length      To vss
+==========  ==================================  ==========  =========
+vin         top of the strip and CDAC1          190 um      51.5 fF
+top, ref    CDAC1 and comparator 1              9 um        2.5 fF
+sum         CDAC1 and the amplifier             71 um       19.4 fF
+amp         the amplifier and CDAC2             64 um       17.3 fF
+top2        CDAC2 and comparator 2              20 um       5.3 fF
+c1          comparator 1's buffer and the       437 um      120 fF
+            sequencer
+==========  ==================================  ==========  =========
+
+The switch-driver outputs add 0.04 to 6.1 fF a line and up to 1.4 fF
+between neighbouring lines. The sequencer's 34 control lines to the
+driver rows have no routing channel past comparator 2, CDAC2 and the
+amplifier yet (design notes, section 11.6).
+
+.. image:: plots/column_floorplan.png
