@@ -43,7 +43,9 @@ vup_f  upper   0 pwl(0 0 {t0 + 2*tfr} 0 {t0 + 2*tfr + 1n} 1 {t0 + 3*tfr} 1 {t0 +
 +   {t0 + 4*tfr} 0 {t0 + 4*tfr + 1n} 1 {t0 + 5*tfr} 1 {t0 + 5*tfr + 1n} 0) r={t0 + 3*tfr + 1n}
 
 .param tstop = {t0 + 19*tfr + 8*tclk}
-.tran 2n {tstop}
+* An eighth of an LSB is under 1 mV at comparator 2, so its decisions need
+* a 0.5 ns maximum step; at 2 ns the paths wobbled by a code at ff_hot.
+.tran 2n {tstop} 0 0.5n
 
 * ---------------------------------------------------------------- codes
 

@@ -1183,3 +1183,35 @@ flow/config.mk gave the sequencer a die 44.16 um wide. The die is now
 40.02 um wide (77 sites in the core) and 266.56 um high, and the flow still
 meets timing: setup slack 0.62 ns, hold slack 0.20 ns and no violation
 (``make flow`` on commit 1735a7f).
+
+11.8 vin disturbance from the drawn input gates
+-----------------------------------------------
+
+With CDAC1 simulated from its layout, vingate reads 1.32 and 6.24 mV at
+tt, 1.28 and 6.10 mV at ss_cold and 2.19 and 6.30 mV at ff_hot (the cases
+at 0.1 V and 1.0 V; ``.ci/run`` on a clean clone of commit 5e8923b),
+against 0.5 mV, where the schematic read under 0.1 mV. The peak comes at
+the code edge after the input gates open (k = 8.5). The extraction holds
+3.7 fF from vin to the sampling array's bottom plates (1.17 fF to b4,
+0.87 fF to b3, 0.57 fF to b2 and 0.25 to 0.31 fF to each of the others),
+which lie between the source and drain straps of each open input gate.
+When every plate steps from 1.0 V to vss, 3.7 fC reach the 0.55 pF of the
+CDS stage's capacitor and the wiring, 6.7 mV, which decays with the
+source's 5.5 ns. The schematic's devices hold no such capacitance, and
+a layout cannot put a shield between a device's source and drain. The
+disturbance comes after the sample is taken, so the conversion itself
+does not see it, but the row holds the pin. Input gates with a middle
+node grounded while they are open (a T switch) would take the coupling
+to ground; they are not built, so the row stands in signoff/pending.
+
+11.9 Decisions at an eighth of an LSB
+-------------------------------------
+
+At ff_hot, with every block extracted, levels48's lower path read 44, 45,
+44, 45 on four inputs an eighth of an LSB apart, and levels528's upper path
+525, 524 in the same way, so the post found no step and the rows gave no
+value (``.ci/run`` on commit 5e8923b). An eighth of an LSB is 1 mV at the
+amplifier output and about 0.85 mV at comparator 2, which is near what a
+latch resolves with the benches' 2 ns maximum step (section 2.6). At a
+0.5 ns maximum step the same run of levels48 gave monotonic paths and a
+gap of 0.25 LSB (run time 624 s against 425 s).
