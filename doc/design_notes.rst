@@ -1214,4 +1214,10 @@ value (``.ci/run`` on commit 5e8923b). An eighth of an LSB is 1 mV at the
 amplifier output and about 0.85 mV at comparator 2, which is near what a
 latch resolves with the benches' 2 ns maximum step (section 2.6). At a
 0.5 ns maximum step the same run of levels48 gave monotonic paths and a
-gap of 0.25 LSB (run time 624 s against 425 s).
+gap of 0.25 LSB (run time 624 s against 425 s), and levels528 -0.25 LSB;
+at a 1 ns step levels528 read -0.375 LSB, so 1 ns had not converged. The
+levels benches now run at a 0.5 ns maximum step (commit bcca672). The gaps
+at ff_hot sit at the row's 0.25 LSB. Most of the gap at 528 LSB is CDAC1's
+group weights: on the extraction group 4 reads -0.10 LSB against groups 3
+to 0 together at +0.10 LSB (section 11.2), and the two paths differ by
+exactly that switch.
