@@ -106,11 +106,13 @@ The table gives each row of the specification and of the project's own
 configuration at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every
 figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-50927e1 (``signoff run signoff/colsar.toml``, SIGNOFF PASS). The residue
-amplifier core and comparator 1 are drawn, and every bench that holds
-either of them simulates its extraction (capacitance only). CDAC1 with
-C_h, CDAC2, comparator 2 and the switch drivers are schematics with
-estimated wire loads. The noise figures are estimates from .noise. A dash
+bcca672 (``signoff run signoff/colsar.toml``). All five analog blocks are
+drawn, every bench simulates their extractions (capacitance only), and the
+wiring between them is spice/colsar_wires.sp (section 8.6). The switch
+drivers are kit cells from their SPICE netlists. That run ended SIGNOFF
+FAIL on two rows that now stand in signoff/pending, marked (open) below:
+the vin disturbance and the path gap at 528 LSB, which reads exactly the
+row's 0.25 LSB. The noise figures are estimates from .noise. A dash
 marks a corner at which the row is not run.
 
 .. list-table::
@@ -125,45 +127,45 @@ marks a corner at which the row is not run.
      - Source
    * - DC linearity (conv8)
      - 1.5 LSB
-     - 0.36 LSB
-     - 0.43 LSB
-     - 0.50 LSB
+     - 0.52 LSB
+     - 0.41 LSB
+     - 0.52 LSB
      - transistors
    * - Decision levels (dec8)
      - 1.5 LSB
-     - 0.30 LSB
+     - 0.20 LSB
      - --
      - --
      - transistors
    * - Residue error, 250 mV steps (rastep)
      - 1.9 mV
-     - 0.34 mV
-     - 0.45 mV
-     - 0.31 mV
+     - 0.55 mV
+     - 1.27 mV
+     - 0.87 mV
      - transistors
    * - Stage-1 path gap at 48 LSB (levels48)
      - 0.25 LSB
+     - 0.125 LSB
      - 0
-     - 0
-     - 0
+     - 0.25 LSB
      - transistors
    * - Stage-1 path gap at 528 LSB (levels528)
      - 0.25 LSB
-     - 0
-     - 0.125 LSB
-     - 0.125 LSB
+     - -0.25 LSB (open)
+     - -0.25 LSB (open)
+     - -0.25 LSB (open)
      - transistors
    * - Wake-up conversion (wake)
      - 1.5 LSB
-     - 0.46 LSB
-     - 0.56 LSB
+     - 0.57 LSB
      - 0.59 LSB
+     - 0.57 LSB
      - transistors
    * - Wake-up conversion, short power-downs (wake_short)
      - 1.5 LSB
      - 0.46 LSB
-     - 0.51 LSB
-     - 0.48 LSB
+     - 0.89 LSB
+     - 0.62 LSB
      - transistors
    * - Codes lost at power-down (wake, wake_short)
      - 0
@@ -173,27 +175,27 @@ marks a corner at which the row is not run.
      - transistors
    * - Redundancy, 13.5 codes (redund)
      - 1.5 LSB
-     - 0.02 LSB
      - 0.00 LSB
-     - 0.52 LSB
+     - 0.00 LSB
+     - 1.00 LSB
      - transistors
    * - Analog power (conv8)
      - 0.8 mW
-     - 0.108 mW
+     - 0.109 mW
      - 0.095 mW
-     - 0.122 mW
+     - 0.123 mW
      - transistors
    * - Power-down current, 85 C (pdcur)
      - 5 uA
-     - 0.0029 uA
-     - 0.0023 uA
-     - 0.0069 uA
+     - 0.0032 uA
+     - 0.0027 uA
+     - 0.0071 uA
      - transistors
    * - Loop phase margin (raloop)
      - 60 deg
-     - 73.5 deg
-     - 73.4 deg
-     - 72.5 deg
+     - 76.1 deg
+     - 76.9 deg
+     - 74.5 deg
      - transistors
    * - Bias wake-up (biaswake)
      - 2 us
@@ -203,27 +205,33 @@ marks a corner at which the row is not run.
      - transistors
    * - vin disturbance (vingate)
      - 0.5 mV
-     - 0.094 mV
-     - 0.102 mV
-     - 0.091 mV
+     - 6.24 mV (open)
+     - 6.10 mV (open)
+     - 6.30 mV (open)
      - transistors
    * - Comparator 1 offset, 40 seeds (c1off)
      - 10 mV
      - --
-     - 4.11 mV
+     - 4.64 mV
      - --
      - transistors
    * - Comparator 1 design gate, 40 seeds, codes 11111 and 00001
      - 6 mV
      - --
-     - 4.11 mV, 4.01 mV
+     - 4.64 mV, -4.97 mV
      - --
      - transistors
    * - Comparator 1 offset without mismatch, codes 11111 and 00001
      - 1 mV
-     - 0.08 mV, 0.36 mV
-     - 0.51 mV, -0.23 mV
-     - -0.12 mV, 0.56 mV
+     - 0.07 mV, 0.39 mV
+     - 0.51 mV, -0.15 mV
+     - -0.13 mV, 0.63 mV
+     - transistors
+   * - Stage-1 trip level, worse of codes 11111 and 00001 (c1off)
+     - 4.5 LSB
+     - 0.39 LSB
+     - 0.45 LSB
+     - 0.69 LSB
      - transistors
    * - Comparator 1 noise, 3 sigma (c1noise)
      - 1.5 mV
@@ -233,33 +241,33 @@ marks a corner at which the row is not run.
      - estimate from .noise
    * - Amplifier noise, rms at the input (ranoise)
      - 0.10 mV
-     - 0.078 mV
-     - 0.065 mV
-     - 0.094 mV
+     - 0.072 mV
+     - 0.060 mV
+     - 0.087 mV
      - estimate from .noise
    * - Strobe slip, stage 1 and stage 2 (conv8)
      - 5 ns
-     - 0.73 ns, 0.70 ns
-     - 0.96 ns, 0.92 ns
-     - 0.62 ns, 0.60 ns
+     - 0.73 ns, 0.76 ns
+     - 0.96 ns, 1.02 ns
+     - 0.62 ns, 0.65 ns
      - transistors
    * - SNDR, worst of 20 seeds (model)
      - 56 dB
-     - 60.61 dB
-     - 60.67 dB
-     - 60.44 dB
+     - 60.34 dB
+     - 60.50 dB
+     - 60.04 dB
      - model
    * - SNDR with CDAC1 alone, worst of 20 seeds (cdac1model)
      - 56 dB
-     - 60.86 dB
-     - 60.86 dB
-     - 60.82 dB
+     - 60.59 dB
+     - 60.67 dB
+     - 60.47 dB
      - model
    * - DNL, worst of 20 seeds (model)
      - 0.7 LSB
-     - 0.32 LSB
-     - 0.36 LSB
-     - 0.31 LSB
+     - 0.38 LSB
+     - 0.43 LSB
+     - 0.39 LSB
      - model (stretch)
    * - Model against transistors (model)
      - 1 LSB
@@ -269,7 +277,7 @@ marks a corner at which the row is not run.
      - model, transistors
    * - 1 MS/s conversion (fast8)
      - 1.5 LSB
-     - 0.51 LSB
+     - 0.89 LSB
      - --
      - --
      - transistors (stretch)
@@ -280,7 +288,15 @@ design gate holds it at both codes. The analog power row is judged at tt
 only. The sequencer rows hold at one corner, in the same run: the bench
 and the reset test in Icarus give 0 failures and 0 unknown outputs, and the
 flow at 32 MHz over its slow and fast libraries with a 5 % derate gives a
-setup slack of 0.572 ns, a hold slack of 0.195 ns and no violation.
+setup slack of 0.624 ns, a hold slack of 0.198 ns and no violation.
+
+The drawn blocks' own configurations passed in the same run. On their
+extractions, the largest CDAC1 group error against its binary share is
+0.12 LSB (group_weights, at most 0.5 LSB), the largest CDAC2 bit error
+0.065 LSB (bit_weights, at most 0.5 LSB), comparator 2's trip offset at
+the amplifier output -0.11 to 0.43 mV at 000001 and -0.67 to 0.33 mV at
+111111 (at most 4 mV), comparator 1's systematic offset at most 0.64 mV
+(at most 1 mV) and the amplifier loop's phase margin at least 73.3 deg.
 
 5.1 Power by pin
 ----------------
@@ -295,16 +311,17 @@ level, so their power is not included. No limit applies to vddd.
 Pin       Converting, tt      Converting,         Converting,         Power-down at 85 C,
                               ss_cold             ff_hot              tt / ss_cold / ff_hot
 ========  ==================  ==================  ==================  ===========================
-vdda      49.9 uA             48.0 uA             51.4 uA             2.3 / 1.8 / 6.1 nA
-vref      0.72 uA             0.83 uA             0.62 uA             0.13 / 0.17 / 0.16 nA
-vcm       0.007 uA            0.009 uA            0.005 uA            0.32 / 0.38 / 0.26 nA
+vdda      50.1 uA             48.2 uA             51.6 uA             2.5 / 1.9 / 6.4 nA
+vref      0.94 uA             1.05 uA             0.85 uA             0.23 / 0.27 / 0.06 nA
+vcm       0.008 uA            0.010 uA            0.006 uA            0.37 / 0.44 / 0.32 nA
 ibias     9.96 uA             9.91 uA             10.0 uA             0.11 / 0.04 / 0.37 nA
-vddd      0.56 uA (1.00 uW)   0.47 uA (0.77 uW)   0.68 uA (1.35 uW)   1.6 / 1.2 / 5.2 nA
+vddd      0.95 uA (1.72 uW)   0.83 uA (1.35 uW)   1.10 uA (2.18 uW)   1.6 / 1.2 / 5.2 nA
 ========  ==================  ==================  ==================  ===========================
 
-The analog power (vdda, vref, vcm and ibias) is 0.108 mW at tt, 0.095 mW at
-ss_cold and 0.122 mW at ff_hot, and the analog power-down current is
-0.0029, 0.0023 and 0.0069 uA at 85 C.
+The analog power (vdda, vref, vcm and ibias) is 0.109 mW at tt, 0.095 mW at
+ss_cold and 0.123 mW at ff_hot, and the analog power-down current is
+0.0032, 0.0027 and 0.0071 uA at 85 C. The vddd current rose from 0.56 uA
+at tt with the drawn blocks' gate capacitance and the wiring of section 8.6.
 
 5.2 Noise and offset of comparator 1
 ------------------------------------
@@ -320,15 +337,19 @@ CDAC1 sample; and the noise frozen on the summing node when C_f is reset.
 Figure                                                 tt          ss_cold     ff_hot
 =====================================================  ==========  ==========  ==========
 Comparator 1 input noise, 3 sigma, at the top plates   0.53 mV     0.45 mV     0.62 mV
-Amplifier noise, rms, at the output                    0.62 mV     0.51 mV     0.77 mV
-Amplifier noise, rms, at the input                     0.078 mV    0.065 mV    0.094 mV
-Comparator 1 offset without mismatch, code 11111       0.08 mV     0.51 mV     -0.12 mV
-Comparator 1 offset without mismatch, code 00001       0.36 mV     -0.23 mV    0.56 mV
+Amplifier noise, rms, at the output                    0.58 mV     0.48 mV     0.70 mV
+Amplifier noise, rms, at the input                     0.072 mV    0.060 mV    0.087 mV
+Comparator 1 offset without mismatch, code 11111       0.07 mV     0.51 mV     -0.13 mV
+Comparator 1 offset without mismatch, code 00001       0.39 mV     -0.15 mV    0.63 mV
 =====================================================  ==========  ==========  ==========
 
 Over 40 fixed mismatch seeds at ss_cold, comparator 1 on its extraction,
-driven from the real CDAC1, has \|mean\| + 3 sigma of 4.11 mV at trial code
-11111 and 4.01 mV at trial code 00001.
+driven from the extracted CDAC1, has \|mean\| + 3 sigma of 4.64 mV at trial
+code 11111 and 4.97 mV at trial code 00001. The model's comparator-1
+spread, the upper 95 % bound over four seeds, is 5.2 mV: one of the four
+seeds lies 2.6 sigma out (3.85 mV, against a sigma of 1.49 mV over 40
+seeds at tt in ``signoff sim signoff/colsar.toml c1off --samples 40`` on
+commit 7e3199f, before the CDAC1 trim), so the model errs wide.
 
 The code error of conv8 at each corner is shown below (``make plots``).
 
@@ -364,37 +385,37 @@ parameters in the same run.
      - ss_cold
      - ff_hot
    * - Top-plate capacitance (c1caps)
-     - 1900 fF
-     - 2166 fF
-     - 1657 fF
+     - 1807 fF
+     - 2068 fF
+     - 1570 fF
    * - Sampled share of it (c1caps)
-     - 0.893
-     - 0.906
-     - 0.878
+     - 0.936
+     - 0.944
+     - 0.927
    * - Residue gain below and above zero (rastep)
-     - 8.010, 7.989
-     - 7.999, 7.986
-     - 7.999, 7.990
+     - 7.995, 7.982
+     - 7.972, 7.959
+     - 8.028, 8.001
    * - Output at zero residue, from 0.75 vref (rastep)
-     - -16.3 mV
-     - -10.4 mV
-     - -23.4 mV
+     - -16.1 mV
+     - -9.8 mV
+     - -23.3 mV
    * - Stage-2 trip offset at the output, trial codes 000001 and 111111 (s2off)
-     - -2.18, -2.22 mV
-     - -1.94, -2.45 mV
-     - -3.13, -2.99 mV
+     - 0.34, 0.11 mV
+     - -0.10, -0.65 mV
+     - 0.49, 0.39 mV
    * - Comparator 1 offset, no mismatch, mean of both codes (c1off)
-     - 0.22 mV
-     - 0.14 mV
-     - 0.22 mV
+     - 0.23 mV
+     - 0.18 mV
+     - 0.25 mV
    * - Comparator 1 offset sigma (c1off, 4 seeds)
-     - 1.93 mV
-     - 1.84 mV
-     - 1.91 mV
+     - 5.21 mV
+     - 5.25 mV
+     - 5.19 mV
    * - Comparator 2 offset sigma (comparator 1's, by pair area)
-     - 2.73 mV
-     - 2.60 mV
-     - 2.70 mV
+     - 7.36 mV
+     - 7.43 mV
+     - 7.34 mV
    * - Amplifier offset sigma (raoffset, 8 seeds)
      - 2.76 mV
      - 2.75 mV
@@ -404,9 +425,9 @@ parameters in the same run.
      - 0.15 mV
      - 0.21 mV
    * - Amplifier output noise, rms (ranoise)
-     - 0.62 mV
-     - 0.51 mV
-     - 0.77 mV
+     - 0.58 mV
+     - 0.48 mV
+     - 0.70 mV
 
 At ff_hot, the corner of the lowest SNDR, the spectrum of the worst seed
 (seed 17, 60.44 dB, drawn by ``make plots`` from the run's model records)

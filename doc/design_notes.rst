@@ -953,6 +953,21 @@ both sweeps. The CI run of commit 5ff532e, before the C_f trim, took
 55 min 30 s and failed residue_settling and levels48; its machine's speed
 was not recorded.
 
+With the whole column drawn, ``.ci/run`` on a clean clone of commit
+5e8923b took 30 min 58 s on 8 cores: colsar.toml 1666 s (rows 1594 s,
+faults 71 s) and the five block configurations 182 s one after another.
+Every run holds more nodes on the extractions: conv8 took 177 to 211 s,
+wake 641 to 718 s and levels48 and levels528 368 to 439 s. On commit
+bcca672 the levels benches run at a 0.5 ns maximum step (section 11.9),
+which took them to 782 to 900 s, and the block configurations run beside
+colsar.toml. ``.ci/run`` on a clean clone then took 35 min 41 s: colsar.toml
+2132 s (rows 2041 s, faults 90 s), the block configurations 20 to 179 s
+each beside it. This misses the 30 minute aim by 5 min 41 s. The levels
+benches now cost about 4900 s of the run's CPU, wake about 2100 s and the
+40 c1off samples about 1400 s. A finer step only around comparator 2's
+decisions, in place of the whole run, is the next saving to try; no case
+or corner has been dropped for time.
+
 10. Model
 =========
 
