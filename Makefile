@@ -110,10 +110,8 @@ comp-check:
 plots: cosim layout
 	rm -rf build/plots && mkdir -p build/plots/bench build/plots/spice
 	cp spice/*.sp build/plots/spice/
-	$(SIGNOFF) extract signoff/resamp.toml resamp
-	cp build/extracted/resamp.spice build/plots/spice/resamp.sp
-	$(SIGNOFF) extract signoff/comp1.toml comp1
-	cp build/extracted/comp1.spice build/plots/spice/comp1.sp
+	for cell in cdac1 comp1 resamp cdac2 comp2; do \
+	    $(SIGNOFF) extract signoff/$$cell.toml $$cell && cp build/extracted/$$cell.spice build/plots/spice/$$cell.sp || exit 1; done
 	for deck in bench/*.sp doc/plots/frame_tt.sp; do \
 	    sed -e "s#\$$ROOT#$(CURDIR)#g" -e "s#\$$PDK_ROOT#$(PDK_ROOT)#g" $$deck > build/plots/bench/$$(basename $$deck); done
 	printf 'set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n' > build/plots/bench/.spiceinit

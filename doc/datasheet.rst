@@ -351,15 +351,16 @@ seeds lies 2.6 sigma out (3.85 mV, against a sigma of 1.49 mV over 40
 seeds at tt in ``signoff sim signoff/colsar.toml c1off --samples 40`` on
 commit 7e3199f, before the CDAC1 trim), so the model errs wide.
 
-The code error of conv8 at each corner is shown below (``make plots``).
+The code error of conv8 at each corner is shown below (``make plots``, run
+of bcca672).
 
 .. image:: plots/conv8_error.png
 
-Two frames at tt (``make plots``, the extracted amplifier core and
-comparator 1) show the sampling, the five stage-1 decisions, the
-amplification and the stage-2 conversion. In frame 1 (718.2 LSB, 1.8 LSB
-below the stage-1 level at 720) comparator 1 resolves D1 = 21, the
-amplifier settles about 95 mV above vcm, and the code is 716.
+Two frames at tt (``make plots`` on the build of the run of bcca672, every
+block extracted and the wiring of section 8.6) show the sampling, the five
+stage-1 decisions, the amplification and the stage-2 conversion. In frame 1
+(718.2 LSB, 1.8 LSB below the stage-1 level at 720) comparator 1 resolves
+D1 = 21, the amplifier settles about 100 mV above vcm, and the code is 716.
 
 .. image:: plots/frame_tt.png
 
@@ -430,20 +431,19 @@ parameters in the same run.
      - 0.70 mV
 
 At ff_hot, the corner of the lowest SNDR, the spectrum of the worst seed
-(seed 17, 60.44 dB, drawn by ``make plots`` from the run's model records)
-shows a noise floor near -95 dB a bin (median), with the fifth and third
-harmonics (bins 1059 and 1003, folded) at -76 and -83 dB below the signal.
-Its DNL and INL come from a ramp of 2^20 samples that passes each end of
-the range by 16 LSB. The residue gain lies within 0.12 % of 8 at ff_hot, so
-the steps of up to 0.2 LSB in the INL at the stage-1 levels come mostly
-from the seed's CDAC1 unit mismatch.
+(seed 1, 60.04 dB, drawn by ``make plots`` from the model records of the run
+of bcca672) shows a noise floor near -95 dB a bin (median), with the second
+and fourth harmonics (bins 2034 and 28, folded) at -84 and -86 dB below the
+signal. Its DNL and INL come from a ramp of 2^20 samples that passes each
+end of the range by 16 LSB. The residue gain lies within 0.35 % of 8 at
+ff_hot (8.028 below zero, 8.001 above).
 
 .. image:: plots/model_spectrum.png
 
 .. image:: plots/model_dnl_inl.png
 
 Without mismatch or noise the model gives the transistor code on 7 of the
-8 conv8 inputs at tt, 6 at ss_cold and 5 at ff_hot, and is one code away on
+8 conv8 inputs at tt, 6 at ss_cold and 7 at ff_hot, and is one code away on
 the others.
 
 6. Sequencer

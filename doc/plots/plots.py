@@ -52,7 +52,7 @@ def linearity(folder):
     axis.axhline(-1.5, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input (LSB of 0.977 mV)")
     axis.set_ylabel("code error after fit (LSB)")
-    axis.set_title("conv8, schematic with extracted amplifier core and comparator 1, 500 kS/s", fontsize=9)
+    axis.set_title("conv8, every block extracted, 500 kS/s", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -82,7 +82,7 @@ def frame(raw):
         axis.legend(fontsize=7, loc="upper right")
         axis.grid(alpha=0.3)
         axis.set_xlim(-2, 72)
-    axes[0].set_title("two frames at tt, extracted amplifier core and comparator 1 (vin 31.2 LSB, then 718.2 LSB)", fontsize=9)
+    axes[0].set_title("two frames at tt, every block extracted (vin 31.2 LSB, then 718.2 LSB)", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "frame_tt.png")
 
