@@ -446,6 +446,31 @@ Without mismatch or noise the model gives the transistor code on 7 of the
 8 conv8 inputs at tt, 6 at ss_cold and 7 at ff_hot, and is one code away on
 the others.
 
+5.4 SNDR of the drawn converter on transistors
+----------------------------------------------
+
+``make sndr`` converts a 128-point coherent sine (37 cycles, -0.5 dBFS) on
+the transistor converter with every block extracted and the wiring of
+section 8.6. Each conversion holds its input, so the record runs as 16
+runs of eight conversions, each after one frame that only settles the
+converter. Devices are silent in transient simulation, so the figures
+exclude noise. The model converts the same 128 inputs without noise or
+mismatch, with its parameters from its own block runs at the same corner.
+The table gives both, from ``make sndr`` on commit cac9754 (the design of
+bcca672).
+
+=========  ====================  ====================  ================
+Corner     Transistors           Model                 Largest code
+                                                       difference
+=========  ====================  ====================  ================
+tt         60.82 dB, 9.81 bits   61.27 dB, 9.89 bits   1 LSB
+ss_cold    61.46 dB, 9.92 bits   61.17 dB, 9.87 bits   1 LSB
+ff_hot     59.65 dB, 9.62 bits   61.23 dB, 9.88 bits   1 LSB
+=========  ====================  ====================  ================
+
+At ff_hot the transistors read 1.6 dB below the model (design notes,
+section 11.10).
+
 6. Sequencer
 ============
 

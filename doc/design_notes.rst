@@ -1236,3 +1236,21 @@ at ff_hot sit at the row's 0.25 LSB. Most of the gap at 528 LSB is CDAC1's
 group weights: on the extraction group 4 reads -0.10 LSB against groups 3
 to 0 together at +0.10 LSB (section 11.2), and the two paths differ by
 exactly that switch.
+
+11.10 Transistor SNDR against the model
+---------------------------------------
+
+``make sndr`` on commit cac9754 gave 60.82, 61.46 and 59.65 dB on
+transistors and 61.27, 61.17 and 61.23 dB from the model on the same 128
+inputs (tt, ss_cold, ff_hot). Every code that differs differs by one, and
+always with the transistor code higher (29, 26 and 47 of the 128 codes),
+so most of the difference is an offset of 0.2 to 0.4 LSB that the model
+does not carry and that SNDR ignores. After a fitted line the transistor
+codes leave 0.314, 0.289 and 0.356 LSB rms and the model's 0.296, 0.299
+and 0.297 LSB rms, so at ff_hot the transistors carry about 0.2 LSB rms of
+error that the model does not, which is the 1.6 dB. The sndr8 runs use
+the converter benches' 2 ns maximum step, at which section 11.9 found
+decisions an eighth of an LSB apart unreliable at ff_hot. A rerun at a
+0.5 ns step, which would tell that apart from a stage-1 path error, has
+not been made.
+
