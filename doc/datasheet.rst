@@ -456,8 +456,9 @@ runs of eight conversions, each after one frame that only settles the
 converter. Devices are silent in transient simulation, so the figures
 exclude noise. The model converts the same 128 inputs without noise or
 mismatch, with its parameters from its own block runs at the same corner.
-The table gives both, from ``make sndr`` on commit cac9754 (the design of
-bcca672).
+The table gives both, from the two commands of ``make sndr`` on the design
+of commit bcca672 (the model bench, then the 48 sndr8 runs, which were
+started by hand with the target's own command line).
 
 =========  ====================  ====================  ================
 Corner     Transistors           Model                 Largest code

@@ -1240,7 +1240,7 @@ exactly that switch.
 11.10 Transistor SNDR against the model
 ---------------------------------------
 
-``make sndr`` on commit cac9754 gave 60.82, 61.46 and 59.65 dB on
+The commands of ``make sndr`` on the design of commit bcca672 gave 60.82, 61.46 and 59.65 dB on
 transistors and 61.27, 61.17 and 61.23 dB from the model on the same 128
 inputs (tt, ss_cold, ff_hot). Every code that differs differs by one, and
 always with the transistor code higher (29, 26 and 47 of the 128 codes),
