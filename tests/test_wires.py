@@ -19,14 +19,16 @@ def cards(path):
     return lines
 
 
+def wire_ports():
+    """{subcircuit: ports} of the wiring netlist."""
+    return {words[1]: words[2:] for words in (line.split() for line in cards(ROOT / "spice/colsar_wires.sp"))
+            if words[0].lower() == ".subckt"}
+
+
 class Instances(unittest.TestCase):
 
     def test_every_instance_matches_its_ports(self):
-        ports = {}
-        for line in cards(ROOT / "spice/colsar_wires.sp"):
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                ports[words[1]] = words[2:]
+        ports = wire_ports()
         self.assertEqual(sorted(ports), ["colsar_wires1", "colsar_wires2"])
         found = 0
         for path in sorted(ROOT.glob("spice/*.sp")) + sorted(ROOT.glob("bench/*.sp")):
@@ -38,11 +40,7 @@ class Instances(unittest.TestCase):
         self.assertGreater(found, 10)
 
     def test_assembly_joins_each_run_to_its_own_net(self):
-        ports = {}
-        for line in cards(ROOT / "spice/colsar_wires.sp"):
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                ports[words[1]] = words[2:]
+        ports = wire_ports()
         joined = [line.split() for line in cards(ROOT / "spice/colsar_ana.sp") if line.split()[-1] in ports]
         self.assertEqual(len(joined), 2)
         for words in joined:
