@@ -48,22 +48,22 @@ comparators through latch-based clock gates.
 
 The macro has the following pins.
 
-=================  ======  =====================================================
+=================  ======  ===========================================================================
 Pin                Dir     Function
-=================  ======  =====================================================
+=================  ======  ===========================================================================
 vdda, vddd         supply  1.62 to 1.98 V, one supply on two pins
 vss                supply  ground
 vref               in      1.00 V reference for both DACs
 vcm                in      0.75 V, the amplifier's reset level and CDAC2's top
 ibias              in      10 uA sourced into the pin, opened in power-down
-vin                in      0 to 1.0 V from the column's CDS stage
+vin                in      0 to 1.0 V from the column's CDS stage, through at most 10 kOhm with 0.5 pF
 clk                in      16 MHz (32 MHz in the 1 MS/s mode)
 rst_n              in      asynchronous reset, active low
 pd                 in      power-down request, asynchronous
 dout[9:0], dvalid  out     code, with a one-clock strobe
 d1[4:0], d2[5:0]   out     raw stage codes, delivered with dout
 ready              out     high while stage 1 converts
-=================  ======  =====================================================
+=================  ======  ===========================================================================
 
 3. Frame timing
 ===============
@@ -524,8 +524,10 @@ CDS stage must hold the black level above 0 V. The offset error of conv8
 inputs below about 2.2 LSB read 0. Over ten fixed mismatch seeds at ss_cold
 and ff_hot (``make mismatch``, dec8 and redund on commit 50927e1) it spans
 -3.0 to +0.04 LSB.
-The bench models the CDS stage as 10 kOhm with 0.5 pF, and the sampling
-settles through it in the 8 tracking clocks.
+Every figure holds for a CDS source of at most 10 kOhm with 0.5 pF, the
+benches' source. A source of higher impedance must settle the bottom plates'
+charge within the 8 tracking clocks (500 ns at 16 MHz, 250 ns at 32 MHz),
+which the benches do not show.
 
 8. Layout
 =========

@@ -15,6 +15,8 @@ L1 to L6. Taking the sequencer through the flow and its own bench gave G1
 and G2. The converter with the drawn amplifier core was then read again and
 rerun on cases that the project had never used (L8 to L15), and the plan for
 drawing the rest of the column was read against the project (P1 to P5).
+Reading the datasheet and the corner set of the drawn converter against the
+benches gave D1 and D2.
 Each finding that held is listed below with the fix
 that the design carries and the bench or run that covers it. A bench named
 here runs in CI through ``signoff run`` unless it is marked as a make target.
@@ -356,6 +358,14 @@ The table gives each failing case, its severity, the fix and its coverage.
        have no channel past the stage-2 blocks yet (design notes, 11.6).
      - every row of colsar.toml; CI checks that the netlist is current
        (make wires-check)
+   * - D1
+     - The datasheet gave the benches' CDS source of 10 kOhm with 0.5 pF as
+       a bench model, not as a condition, though a slower source leaves the
+       bottom plates' charge unsettled when tracking ends.
+     - moderate
+     - The pin table and the application notes name it as the condition
+       of every figure.
+     - every converter bench (that source); higher impedances are not run
 
 3. Not shown either way
 =======================
