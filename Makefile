@@ -14,7 +14,7 @@ RTL     := rtl/colsar_cosim.v rtl/colsar_seq.sv
 LAYOUT  := build/layout/resamp.gds build/layout/comp1.gds build/layout/cdac1.gds build/layout/cdac2.gds \
            build/layout/comp2.gds
 
-.PHONY: all cosim layout layout-plot flow test logic conv8 signoff ron mismatch crossings comp-check plots sndr wires wires-check clean
+.PHONY: all cosim layout layout-plot flow test logic conv8 signoff ron mismatch crossings settling comp-check plots sndr wires wires-check clean
 
 all: cosim layout
 
@@ -87,6 +87,18 @@ mismatch: cosim layout
 crossings: cosim layout
 	$(SIGNOFF) sim sweeps/crossings.toml c1off comp_check vingate raloop biaswake rastep conv8 \
 	    --corner ss_cold_rc_low,ff_hot_low_supply --samples 0 -j $(JOBS) --out build/crossings
+
+# The amplifier's benches at the twelve crossings of supply and temperature
+# with tt, ss and ff, and at the two corners above
+CROSSINGS := tt_cold_low_supply tt_hot_low_supply tt_cold_high_supply tt_hot_high_supply \
+             ss_cold ss_hot_low_supply ss_cold_high_supply ss_hot_high_supply \
+             ff_cold_low_supply ff_hot_low_supply_rc_low ff_cold_high_supply ff_hot \
+             ss_cold_rc_low ff_hot_low_supply
+comma := ,
+space := $(subst ,, )
+settling: cosim layout
+	$(SIGNOFF) sim sweeps/crossings.toml raloop ranoise rastep biaswake \
+	    --corner $(subst $(space),$(comma),$(strip $(CROSSINGS))) --samples 0 -j $(JOBS) --out build/settling
 
 # Transistor SNDR of the drawn converter on a 128-point coherent sine, 16 runs
 # of eight conversions at each corner, beside the model's SNDR on the same

@@ -25,10 +25,12 @@ OUT = "build/layout/resamp.gds"
 PAIR = "AA BB BB AA AA BB BB AA"
 
 # bias mirror, 4/2, gate nbias, source vss: T xtail, D xdio, P xbp_src
-NBIAS = "PTTTTDDTTT"
+NBIAS = "PTTTTDDTTTTTT"
 
-# PMOS sources, 4/2, gate pbias, source vdd: M xsrcm, O xsrco, P xbp_dio
-SOURCES = "PMMOOOOMM"
+# PMOS sources, 4/2, gate pbias, source vdd: M xsrcm, O xsrco, P xbp_dio.
+# The row is full, so the PMOS cascodes sit in the bias row as four 2/0.5
+# fingers each.
+SOURCES = "PMMOOOOMMMMOO"
 
 # wide-swing mirror, 2/1, gate mirror, source vss: A xsnkm, B xsnko
 MIRROR = "ABBA"
@@ -82,15 +84,16 @@ T3        = {"sink_o": 16.65, "sink_m": 17.25, "out": 17.85, "mirror": 18.45, "n
              "pd_b": 19.65, "pcasc": 20.25, "pbias": 20.85}
 Y_B       = 22.05
 Y_VDD     = 25.75
-T2        = {"nmid": 26.35, "pmid": 26.95, "pcasc": 27.55, "pbias": 28.15, "out": 28.75, "mirror": 29.35}
-Y_S       = 30.55
-T1        = {"fold_o": 35.75, "fold_m": 36.35, "tail": 36.95, "out": 37.55, "rst_b": 38.15, "rst": 38.75,
-             "vcm": 39.35}
-Y_VSS_TOP = 39.95
-Y_P       = 41.2
+T2        = {"nmid": 26.35, "pmid": 26.95, "pcasc": 27.55, "pbias": 28.15, "out": 28.75, "mirror": 29.35,
+             "fold_o": 29.95, "fold_m": 30.55}
+Y_S       = 31.75
+T1        = {"fold_o": 36.95, "fold_m": 37.55, "tail": 38.15, "out": 38.75, "rst_b": 39.35, "rst": 39.95,
+             "vcm": 40.55}
+Y_VSS_TOP = 41.15
+Y_P       = 42.4
 W_PAIR    = 5.625
 ARRAY_X   = 0.6
-ARRAY_Y   = 49.2
+ARRAY_Y   = 50.4
 
 for zone, table in (("t4", T4), ("t3", T3), ("t2", T2), ("t1", T1)):
     for net, y in table.items():
@@ -104,18 +107,14 @@ def to(zone, *nets, **more):
 
 # ---------------------------------------------------------------- transistor rows
 
-# bias mirror, tail, pin switch
+# bias mirror and tail
 nbias_nets = shared_nets(NBIAS, {"T": "tail", "D": "nbias", "P": "pbias"}, "vss")
-n2 = [island(0.9, Y_N2, 3, 4, ["vss", "pcasc"], ["nbias"], {"nbias": "top"},
-             to("t4", "pcasc", "nbias", vss="bot.vss"), [("nbias", ("sd", 0))]),
-      dummy(6.0, Y_N2, 4, 2, "vss", "bot.vss"),
-      island(9.1, Y_N2, 4, 2, nbias_nets, ["nbias"] * len(NBIAS), {"nbias": "top"},
+n2 = [dummy(0.9, Y_N2, 4, 2, "vss", "bot.vss"),
+      island(4.0, Y_N2, 4, 2, nbias_nets, ["nbias"] * len(NBIAS), {"nbias": "top"},
              to("t4", "tail", "nbias", "pbias", vss="bot.vss"), [("nbias", ("sd", 1)), ("nbias", ("sd", 7))]),
-      dummy(33.6, Y_N2, 4, 2, "vss", "bot.vss"),
-      island(36.84, Y_N2, 3, 0.15, ["nbias", "ibias", "nbias"], ["pd_b", "pd_b"], {"pd_b": "top"},
-             to("t4", "nbias", "ibias", "pd_b"), [("pd_b", "right")])]
+      dummy(35.18, Y_N2, 4, 2, "vss", "bot.vss")]
 
-# NMOS cascodes, wide-swing mirror, clamps, ncasc diode
+# NMOS cascodes, wide-swing mirror, clamps, ncasc diode, pcasc source, pin switch
 mirror_nets = shared_nets(MIRROR, {"A": "sink_m", "B": "sink_o"}, "vss")
 n1 = [island(1.2, Y_N1, 3, 1, ["sink_m", "mirror"] * 2 + ["sink_m"], ["ncasc"] * 4, {"ncasc": "top"},
              to("t3", "sink_m", "mirror", "ncasc"), [("ncasc", ("gate", 0))]),
@@ -129,31 +128,37 @@ n1 = [island(1.2, Y_N1, 3, 1, ["sink_m", "mirror"] * 2 + ["sink_m"], ["ncasc"] *
              to("t4", "nbias", "pd", "vss", mirror="t3.mirror"), [("pd", ("sd", 2))]),
       island(26.5, Y_N1, 0.42, [0.15, 2], ["ncasc", "vss", "ncasc"], ["pd", "ncasc"],
              {"pd": "bot", "ncasc": "top"}, to("t4", "pd", "vss", ncasc="t3.ncasc"),
-             [("pd", ("sd", 0)), ("ncasc", ("gate", 1))])]
+             [("pd", ("sd", 0)), ("ncasc", ("gate", 1))]),
+      island(30.1, Y_N1, 3, 4, ["vss", "pcasc"], ["nbias"], {"nbias": "bot"},
+             to("t4", "pcasc", "nbias", "vss"), [("nbias", ("gate", 0))]),
+      island(35.2, Y_N1, 3, 0.15, ["nbias", "ibias", "nbias"], ["pd_b", "pd_b"], {"pd_b": "bot"},
+             to("t4", "nbias", "ibias", "pd_b"), [("pd_b", "right")])]
 
-# PMOS bias branches and clamps
+# PMOS bias branches, clamps and cascodes. Straps from this row up to t2 run
+# beside the source row's straps down to the vdd rail, so every island keeps
+# its upward contacts clear of the source row's vdd contacts.
 b = [island(5.0, Y_B, 2.5, 4, ["vdd", "nmid"], ["pbias"], {"pbias": "bot"},
             to("t3", "pbias", nmid="t2.nmid", vdd="t2.vdd"), [("pbias", ("gate", 0))]),
-     island(11.0, Y_B, 2.5, 0.5, ["pmid", "pbias"], ["pcasc"], {"pcasc": "bot"},
+     island(11.6, Y_B, 2.5, 0.5, ["pmid", "pbias"], ["pcasc"], {"pcasc": "bot"},
             to("t3", "pbias", "pcasc", pmid="t2.pmid"), [("pcasc", ("gate", 0))]),
-     island(15.7, Y_B, 2.5, 0.5, ["nmid", "ncasc"], ["pcasc"], {"pcasc": "bot"},
+     island(16.3, Y_B, 2.5, 0.5, ["nmid", "ncasc"], ["pcasc"], {"pcasc": "bot"},
             to("t3", "ncasc", "pcasc", nmid="t2.nmid"), [("pcasc", ("gate", 0))]),
      island(19.0, Y_B, 1, 4, ["vdd", "pcasc"], ["pcasc"], {"pcasc": "bot"},
             to("t3", "pcasc", vdd="t2.vdd"), [("pcasc", ("gate", 0))]),
-     island(24.6, Y_B, 0.42, 0.15, ["pbias", "vdd", "pcasc"], ["pd_b", "pd_b"], {"pd_b": "bot"},
-            to("t3", "pbias", "pcasc", "pd_b", vdd="t2.vdd"), [("pd_b", "right")])]
+     island(24.37, Y_B, 0.42, 0.15, ["pbias", "vdd", "pcasc"], ["pd_b", "pd_b"], {"pd_b": "bot"},
+            to("t3", "pbias", "pcasc", "pd_b", vdd="t2.vdd"), [("pd_b", "right")]),
+     island(30.0, Y_B, 2, 0.5, ["out", "fold_o"] * 2 + ["out"], ["pcasc"] * 4, {"pcasc": "bot"},
+            to("t3", "out", "pcasc", fold_o="t2.fold_o"), [("pcasc", ("gate", 0))]),
+     island(34.1, Y_B, 2, 0.5, ["mirror", "fold_m"] * 2 + ["mirror"], ["pcasc"] * 4, {"pcasc": "bot"},
+            to("t3", "mirror", "pcasc", fold_m="t2.fold_m"), [("pcasc", ("gate", 3))])]
 
-# PMOS sources and cascodes
+# PMOS sources
 source_nets = shared_nets(SOURCES, {"M": "fold_m", "O": "fold_o", "P": "pmid"}, "vdd")
-s = [island(0.9, Y_S, 4, 0.5, ["fold_m", "mirror", "fold_m"], ["pcasc"] * 2, {"pcasc": "bot"},
-            to("t2", "mirror", "pcasc", fold_m="t1.fold_m"), [("pcasc", ("sd", 0))]),
-     dummy(3.3, Y_S, 4, 2, "vdd", "t2.vdd"),
-     island(6.4, Y_S, 4, 2, source_nets, ["pbias"] * len(SOURCES), {"pbias": "bot"},
+s = [dummy(0.85, Y_S, 4, 2, "vdd", "t2.vdd"),
+     island(3.8, Y_S, 4, 2, source_nets, ["pbias"] * len(SOURCES), {"pbias": "bot"},
             to("t2", "pmid", "pbias", vdd="t2.vdd", fold_m="t1.fold_m", fold_o="t1.fold_o"),
             [("pbias", ("sd", 2))]),
-     dummy(30.56, Y_S, 4, 2, "vdd", "t2.vdd"),
-     island(33.66, Y_S, 4, 0.5, ["fold_o", "out", "fold_o"], ["pcasc"] * 2, {"pcasc": "bot"},
-            to("t2", "out", "pcasc", fold_o="t1.fold_o"), [("pcasc", ("sd", 2))])]
+     dummy(35.4, Y_S, 4, 2, "vdd", "t2.vdd")]
 
 # input pair, reset switch and its half-size dummy
 pair_units = PAIR.split()
@@ -163,13 +168,13 @@ for unit in pair_units:
     pair_nets += [{"A": "fold_m", "B": "fold_o"}[unit[0]], "tail"]
 pair_gates = [{"A": "vcm", "B": "sum"}[finger] for finger in pair_fingers]
 p_top = Y_P + W_PAIR
-p = [dummy(1.0, Y_P, W_PAIR, 0.5, "vss", "t1.vss"),
-     island(2.6, Y_P, W_PAIR, 0.5, pair_nets, pair_gates, {"vcm": "bot", "sum": "top"},
+p = [dummy(1.4, Y_P, W_PAIR, 0.5, "vss", "t1.vss"),
+     island(3.0, Y_P, W_PAIR, 0.5, pair_nets, pair_gates, {"vcm": "bot", "sum": "top"},
             to("t1", "tail", "fold_m", "fold_o", "vcm"), [("vcm", "right")]),
-     dummy(17.3, Y_P, W_PAIR, 0.5, "vss", "t1.vss"),
-     island(19.1, p_top - 0.84, 0.84, 0.15, ["sum", "sum"], ["rst_b"], {"rst_b": "bot"},
+     dummy(17.7, Y_P, W_PAIR, 0.5, "vss", "t1.vss"),
+     island(19.5, p_top - 0.84, 0.84, 0.15, ["sum", "sum"], ["rst_b"], {"rst_b": "bot"},
             to("t1", "rst_b", sum=None), [("rst_b", ("gate", 0))]),
-     island(20.3, p_top - 1.68, 1.68, 0.15, ["sum", "out"], ["rst"], {"rst": "bot"},
+     island(20.7, p_top - 1.68, 1.68, 0.15, ["sum", "out"], ["rst"], {"rst": "bot"},
             to("t1", "out", "rst", sum=None), [("rst", ("sd", 0))])]
 
 # summing node over the pair: its gate bar, the switch drains, one m1 strap
@@ -312,6 +317,8 @@ trunk(14.0, T4["pbias"] - 0.25, T2["pbias"] + 0.25, "pbias", ["t4.pbias", "t3.pb
 trunk(2.4, T4["pcasc"] - 0.25, T2["pcasc"] + 0.25, "pcasc", ["t4.pcasc", "t3.pcasc", "t2.pcasc"])
 trunk(1.6, T3["mirror"] - 0.25, T2["mirror"] + 0.25, "mirror", ["t3.mirror", "t2.mirror"])
 trunk(36.9, T4["pd_b"] - 0.25, T3["pd_b"] + 0.25, "pd_b", ["t4.pd_b", "t3.pd_b"])
+trunk(37.2, T2["fold_m"] - 0.25, T1["fold_m"] + 0.25, "fold_m", ["t2.fold_m", "t1.fold_m"])
+trunk(33.6, T2["fold_o"] - 0.25, T1["fold_o"] + 0.25, "fold_o", ["t2.fold_o", "t1.fold_o"])
 
 labels += [("m4", "sum", sum_x, ARRAY_Y - 0.9), ("m3", "out", out_x, T2["out"] + 1.0),
            ("m3", "pd_b", 36.9, T3["pd_b"] - 1.0), ("m2", "vdd", 2.0, Y_VDD), ("m2", "vss", 2.0, Y_BOT)]

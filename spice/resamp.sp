@@ -17,37 +17,44 @@ xbp_dio    pmid     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L
 xbp_cas    pbias    pcasc    pmid     vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58   $ cascode density, sets pmid
 
 * pmos cascode bias
-xbc_src    pcasc    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=3     L=4     ad=0.87   as=0.87   pd=6.58   ps=6.58   $ about 2 uA, keeps the OTA under 60 uA
+xbc_src    pcasc    nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=3     L=4     ad=0.87   as=0.87   pd=6.58   ps=6.58   $ about 2 uA, enough for a gate bias
 xbc_dio    pcasc    pcasc    vdd      vdd  sky130_fd_pr__pfet_01v8     W=1     L=4     ad=0.29   as=0.29   pd=2.58   ps=2.58   $ weak diode, 0.32 V on sources at ss_cold
 
 * nmos cascode bias
-xbn_src    nmid     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=4     ad=0.725  as=0.725  pd=5.58   ps=5.58   $ about 1.6 uA, keeps the OTA under 60 uA
+xbn_src    nmid     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=4     ad=0.725  as=0.725  pd=5.58   ps=5.58   $ about 1.6 uA, enough for a gate bias
 xbn_cas    ncasc    pcasc    nmid     vdd  sky130_fd_pr__pfet_01v8     W=2.5   L=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58   $ as xbp_cas
 xbn_dio    ncasc    ncasc    vss      vss  sky130_fd_pr__nfet_01v8     W=0.42  L=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak diode, 0.19 V on sinks
 
 * ---------------------------------------------------------------- input pair and tail
 
-xinp       fold_m   vcm      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=45    L=0.5   ad=13.05  as=13.05  pd=90.58  ps=90.58  $ lvt for tail headroom at ss_cold, wide for gm at 35 uA
-xinn       fold_o   sum      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=45    L=0.5   ad=13.05  as=13.05  pd=90.58  ps=90.58  $ lvt for tail headroom at ss_cold, wide for gm at 35 uA
-xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
-xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
-xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
-xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
-xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
-xtail5     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
-xtail6     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 35 uA for the noise
+xinp       fold_m   vcm      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=45    L=0.5   ad=13.05  as=13.05  pd=90.58  ps=90.58  $ lvt for tail headroom at ss_cold, wide for gm at 50 uA
+xinn       fold_o   sum      tail     vss  sky130_fd_pr__nfet_01v8_lvt W=45    L=0.5   ad=13.05  as=13.05  pd=90.58  ps=90.58  $ lvt for tail headroom at ss_cold, wide for gm at 50 uA
+xtail0     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail1     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail2     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail3     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail4     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail5     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail6     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail7     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail8     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
+xtail9     tail     nbias    vss      vss  sky130_fd_pr__nfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, 50 uA for the settling at ss, 85 C
 
 * ---------------------------------------------------------------- folded cascode
 
-* pmos sources, 20 uA a side
+* pmos sources, 30 uA a side, 5 uA in each cascode branch
 xsrcm0     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 xsrcm1     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 xsrcm2     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 xsrcm3     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrcm4     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrcm5     fold_m   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 xsrco0     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 xsrco1     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 xsrco2     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 xsrco3     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrco4     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
+xsrco5     fold_o   pbias    vdd      vdd  sky130_fd_pr__pfet_01v8     W=4     L=2     ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA unit, L for gain
 
 * cascodes
 xpcm       mirror   pcasc    fold_m   vdd  sky130_fd_pr__pfet_01v8     W=8     L=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58  $ short L keeps the fold pole high
@@ -85,9 +92,9 @@ xcf2       sum      out      sky130_fd_pr__cap_mim_m3_1 W=4.97 L=5 $ C_f = C_DAC
 xcf3       sum      out      sky130_fd_pr__cap_mim_m3_1 W=4.97 L=5 $ C_f = C_DAC1 / 8 less the wiring
 
 * Twenty-four units between out and vss narrow the noise bandwidth in
-* amplification, and the 35 uA tail keeps the step settled in 469 ns. In
-* reset they hold the loop load that sum units gave before, at a lower
-* noise gain.
+* amplification, and the 50 uA tail keeps the step settled in 469 ns at
+* ss, 1.62 V, 85 C. In reset they hold the loop load that sum units gave
+* before, at a lower noise gain.
 xco0       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
 xco1       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
 xco2       vss      out      sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 1.27 pF in all
