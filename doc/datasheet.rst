@@ -106,11 +106,11 @@ The table gives each row of the specification and of the project's own
 configuration at the corners tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
 res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Every
 figure comes from the sign-off run of ``.ci/run`` on a clean clone of commit
-bcca672 (``signoff run signoff/colsar.toml``). All five analog blocks are
+7ad2d3d (``signoff run signoff/colsar.toml``). All five analog blocks are
 drawn, every bench simulates their extractions (capacitance only), and the
 wiring between them is spice/colsar_wires.sp (section 8.6). The switch
 drivers are kit cells from their SPICE netlists. That run ended SIGNOFF
-FAIL on two rows that now stand in signoff/pending, marked (open) below:
+OPEN. Two rows fail and stand in signoff/pending, marked (open) below:
 the vin disturbance and the path gap at 528 LSB, which reads exactly the
 row's 0.25 LSB. The noise figures are estimates from .noise. A dash
 marks a corner at which the row is not run.
@@ -127,9 +127,9 @@ marks a corner at which the row is not run.
      - Source
    * - DC linearity (conv8)
      - 1.5 LSB
-     - 0.52 LSB
+     - 0.63 LSB
      - 0.41 LSB
-     - 0.52 LSB
+     - 0.36 LSB
      - transistors
    * - Decision levels (dec8)
      - 1.5 LSB
@@ -139,15 +139,15 @@ marks a corner at which the row is not run.
      - transistors
    * - Residue error, 250 mV steps (rastep)
      - 1.9 mV
-     - 0.55 mV
-     - 1.27 mV
-     - 0.87 mV
+     - 0.43 mV
+     - 1.02 mV
+     - 0.83 mV
      - transistors
    * - Stage-1 path gap at 48 LSB (levels48)
      - 0.25 LSB
-     - 0.125 LSB
      - 0
-     - 0.25 LSB
+     - 0
+     - 0.125 LSB
      - transistors
    * - Stage-1 path gap at 528 LSB (levels528)
      - 0.25 LSB
@@ -181,26 +181,26 @@ marks a corner at which the row is not run.
      - transistors
    * - Analog power (conv8)
      - 0.8 mW
-     - 0.109 mW
-     - 0.095 mW
-     - 0.123 mW
+     - 0.145 mW
+     - 0.126 mW
+     - 0.163 mW
      - transistors
    * - Power-down current, 85 C (pdcur)
      - 5 uA
-     - 0.0032 uA
-     - 0.0027 uA
-     - 0.0071 uA
+     - 0.0029 uA
+     - 0.0022 uA
+     - 0.0070 uA
      - transistors
    * - Loop phase margin (raloop)
      - 60 deg
-     - 76.1 deg
-     - 76.9 deg
-     - 74.5 deg
+     - 76.0 deg
+     - 74.3 deg
+     - 73.6 deg
      - transistors
    * - Bias wake-up (biaswake)
      - 2 us
      - 0.21 us
-     - 0.23 us
+     - 0.22 us
      - 0.21 us
      - transistors
    * - vin disturbance (vingate)
@@ -241,8 +241,8 @@ marks a corner at which the row is not run.
      - estimate from .noise
    * - Amplifier noise, rms at the input (ranoise)
      - 0.10 mV
-     - 0.072 mV
-     - 0.060 mV
+     - 0.073 mV
+     - 0.062 mV
      - 0.087 mV
      - estimate from .noise
    * - Strobe slip, stage 1 and stage 2 (conv8)
@@ -254,8 +254,8 @@ marks a corner at which the row is not run.
    * - SNDR, worst of 20 seeds (model)
      - 56 dB
      - 60.34 dB
-     - 60.50 dB
-     - 60.04 dB
+     - 60.47 dB
+     - 60.01 dB
      - model
    * - SNDR with CDAC1 alone, worst of 20 seeds (cdac1model)
      - 56 dB
@@ -265,9 +265,9 @@ marks a corner at which the row is not run.
      - model
    * - DNL, worst of 20 seeds (model)
      - 0.7 LSB
-     - 0.38 LSB
-     - 0.43 LSB
+     - 0.35 LSB
      - 0.39 LSB
+     - 0.35 LSB
      - model (stretch)
    * - Model against transistors (model)
      - 1 LSB
@@ -277,10 +277,16 @@ marks a corner at which the row is not run.
      - model, transistors
    * - 1 MS/s conversion (fast8)
      - 1.5 LSB
-     - 0.89 LSB
+     - 0.63 LSB
      - --
      - --
      - transistors (stretch)
+
+Two more rows run rastep at ss and 85 C with res and cap high, the slowest
+crossings of the specified ranges for the amplifier: the residue error is
+1.30 mV at 1.62 V and 1.02 mV at 1.98 V, against 1.9 mV. Over all twelve
+crossings of supply and temperature with tt, ss and ff, the worst is the
+1.30 mV at ss, 1.62 V, 85 C (design notes, section 5.11).
 
 The path gaps are resolved to the bench's 1/8 LSB step. The comparator 1
 offset with mismatch is \|mean\| + 3 sigma at trial code 11111, and the
@@ -296,7 +302,7 @@ extractions, the largest CDAC1 group error against its binary share is
 0.065 LSB (bit_weights, at most 0.5 LSB), comparator 2's trip offset at
 the amplifier output -0.11 to 0.43 mV at 000001 and -0.67 to 0.33 mV at
 111111 (at most 4 mV), comparator 1's systematic offset at most 0.64 mV
-(at most 1 mV) and the amplifier loop's phase margin at least 73.3 deg.
+(at most 1 mV) and the amplifier loop's phase margin at least 72.3 deg.
 
 5.1 Power by pin
 ----------------
@@ -311,16 +317,18 @@ level, so their power is not included. No limit applies to vddd.
 Pin       Converting, tt      Converting,         Converting,         Power-down at 85 C,
                               ss_cold             ff_hot              tt / ss_cold / ff_hot
 ========  ==================  ==================  ==================  ===========================
-vdda      50.1 uA             48.2 uA             51.6 uA             2.5 / 1.9 / 6.4 nA
-vref      0.94 uA             1.05 uA             0.85 uA             0.23 / 0.27 / 0.06 nA
-vcm       0.008 uA            0.010 uA            0.006 uA            0.37 / 0.44 / 0.32 nA
+vdda      69.9 uA             67.3 uA             71.9 uA             2.4 / 1.7 / 6.3 nA
+vref      0.94 uA             1.05 uA             0.85 uA             0.21 / 0.26 / 0.08 nA
+vcm       0.008 uA            0.010 uA            0.006 uA            0.24 / 0.26 / 0.20 nA
 ibias     9.96 uA             9.91 uA             10.0 uA             0.11 / 0.04 / 0.37 nA
-vddd      0.95 uA (1.72 uW)   0.83 uA (1.35 uW)   1.10 uA (2.18 uW)   1.6 / 1.2 / 5.2 nA
+vddd      0.96 uA (1.72 uW)   0.83 uA (1.35 uW)   1.10 uA (2.18 uW)   1.6 / 1.2 / 5.2 nA
 ========  ==================  ==================  ==================  ===========================
 
-The analog power (vdda, vref, vcm and ibias) is 0.109 mW at tt, 0.095 mW at
-ss_cold and 0.123 mW at ff_hot, and the analog power-down current is
-0.0032, 0.0027 and 0.0071 uA at 85 C. The vddd current rose from 0.56 uA
+The analog power (vdda, vref, vcm and ibias) is 0.145 mW at tt, 0.126 mW at
+ss_cold and 0.163 mW at ff_hot, and the analog power-down current is
+0.0029, 0.0022 and 0.0070 uA at 85 C. Of the vdda current at tt the
+residue amplifier takes 68 uA (operating point of its schematic), besides
+the 10 uA of ibias. The vddd current rose from 0.56 uA
 at tt with the drawn blocks' gate capacitance and the wiring of section 8.6.
 
 5.2 Noise and offset of comparator 1
@@ -337,8 +345,8 @@ CDAC1 sample; and the noise frozen on the summing node when C_f is reset.
 Figure                                                 tt          ss_cold     ff_hot
 =====================================================  ==========  ==========  ==========
 Comparator 1 input noise, 3 sigma, at the top plates   0.53 mV     0.45 mV     0.62 mV
-Amplifier noise, rms, at the output                    0.58 mV     0.48 mV     0.70 mV
-Amplifier noise, rms, at the input                     0.072 mV    0.060 mV    0.087 mV
+Amplifier noise, rms, at the output                    0.58 mV     0.49 mV     0.70 mV
+Amplifier noise, rms, at the input                     0.073 mV    0.062 mV    0.087 mV
 Comparator 1 offset without mismatch, code 11111       0.07 mV     0.51 mV     -0.13 mV
 Comparator 1 offset without mismatch, code 00001       0.39 mV     -0.15 mV    0.63 mV
 =====================================================  ==========  ==========  ==========
@@ -352,11 +360,11 @@ seeds at tt in ``signoff sim signoff/colsar.toml c1off --samples 40`` on
 commit 7e3199f, before the CDAC1 trim), so the model errs wide.
 
 The code error of conv8 at each corner is shown below (``make plots``, run
-of bcca672).
+of 7ad2d3d).
 
 .. image:: plots/conv8_error.png
 
-Two frames at tt (``make plots`` on the build of the run of bcca672, every
+Two frames at tt (``make plots`` on the build of the run of 7ad2d3d, every
 block extracted and the wiring of section 8.6) show the sampling, the five
 stage-1 decisions, the amplification and the stage-2 conversion. In frame 1
 (718.2 LSB, 1.8 LSB below the stage-1 level at 720) comparator 1 resolves
@@ -394,16 +402,16 @@ parameters in the same run.
      - 0.944
      - 0.927
    * - Residue gain below and above zero (rastep)
-     - 7.995, 7.982
-     - 7.972, 7.959
-     - 8.028, 8.001
+     - 7.999, 7.986
+     - 7.985, 7.967
+     - 8.027, 8.008
    * - Output at zero residue, from 0.75 vref (rastep)
-     - -16.1 mV
-     - -9.8 mV
-     - -23.3 mV
+     - -15.9 mV
+     - -9.6 mV
+     - -23.2 mV
    * - Stage-2 trip offset at the output, trial codes 000001 and 111111 (s2off)
      - 0.34, 0.11 mV
-     - -0.10, -0.65 mV
+     - -0.09, -0.65 mV
      - 0.49, 0.39 mV
    * - Comparator 1 offset, no mismatch, mean of both codes (c1off)
      - 0.23 mV
@@ -418,32 +426,32 @@ parameters in the same run.
      - 7.43 mV
      - 7.34 mV
    * - Amplifier offset sigma (raoffset, 8 seeds)
-     - 2.76 mV
-     - 2.75 mV
-     - 2.77 mV
+     - 2.10 mV
+     - 2.10 mV
+     - 2.11 mV
    * - Comparator 1 noise, rms (c1noise)
      - 0.18 mV
      - 0.15 mV
      - 0.21 mV
    * - Amplifier output noise, rms (ranoise)
      - 0.58 mV
-     - 0.48 mV
+     - 0.49 mV
      - 0.70 mV
 
 At ff_hot, the corner of the lowest SNDR, the spectrum of the worst seed
-(seed 1, 60.04 dB, drawn by ``make plots`` from the model records of the run
-of bcca672) shows a noise floor near -95 dB a bin (median), with the second
+(seed 1, 60.01 dB, drawn by ``make plots`` from the model records of the run
+of 7ad2d3d) shows a noise floor near -95 dB a bin (median), with the second
 and fourth harmonics (bins 2034 and 28, folded) at -84 and -86 dB below the
 signal. Its DNL and INL come from a ramp of 2^20 samples that passes each
-end of the range by 16 LSB. The residue gain lies within 0.35 % of 8 at
-ff_hot (8.028 below zero, 8.001 above).
+end of the range by 16 LSB. The residue gain lies within 0.34 % of 8 at
+ff_hot (8.027 below zero, 8.008 above).
 
 .. image:: plots/model_spectrum.png
 
 .. image:: plots/model_dnl_inl.png
 
-Without mismatch or noise the model gives the transistor code on 7 of the
-8 conv8 inputs at tt, 6 at ss_cold and 7 at ff_hot, and is one code away on
+Without mismatch or noise the model gives the transistor code on 6 of the
+8 conv8 inputs at tt, 6 at ss_cold and 5 at ff_hot, and is one code away on
 the others.
 
 5.4 SNDR of the drawn converter on transistors
@@ -537,17 +545,18 @@ which the benches do not show.
 
 The residue amplifier core (OTA, bias cell, reset switch with its dummy,
 C_f and the 24 load units on out) is drawn by layout/resamp.py in a column
-strip 38.6 um wide and 106.2 um high (4093 um2). The input pair is a common
+strip 38.3 um wide and 107.4 um high (4109 um2). The input pair is a common
 centroid of eight 5.625/0.5 LVT fingers a side with end dummies, the tail,
 bias diodes, sources and mirror are interdigitated rows of identical units
-with end dummies, and the 28 MIM units sit in one array of 54 positions,
+with end dummies, the PMOS cascodes sit in the bias row as four 2/0.5
+fingers each, and the 28 MIM units sit in one array of 54 positions,
 with C_f in the middle, the load units above it and dummies around. The
 four C_f units are drawn 4.97 um wide against 5 um for the others, so that
 with the 0.70 fF of sum-out wiring and the finite loop gain the residue
 steps keep the ratio of 8 (design notes, section 5.10). ``signoff run signoff/resamp.toml`` finds no
 DRC error in KLayout's or Magic's rules and an LVS match through netgen;
 the capacitance-only extraction of the run of section 5 holds 29 fF on sum
-and 69 fF on out, MIM fringe included. The picture below is made from the GDS by
+and 71 fF on out, MIM fringe included. The picture below is made from the GDS by
 ``make layout-plot``.
 
 .. image:: plots/resamp_layout.png
@@ -626,7 +635,7 @@ wiring on ref, so that ref and inp carry about the same capacitance.
 The column stacks the sequencer's placed macro, comparator 2, CDAC2, the
 amplifier core, CDAC1 and comparator 1 in one strip 40.0 um wide, with
 four rows of switch-driver cells beside the switches they drive. It is
-706 um high (28255 um2). The floorplan is placed and not routed. It is
+707 um high (28303 um2). The floorplan is placed and not routed. It is
 drawn by layout/column.py (``make wires``), which also writes the wiring
 netlist spice/colsar_wires.sp from the blocks' port labels and Magic's
 sky130A extraction rules at nominal cap. The assembly and the block
@@ -637,14 +646,14 @@ Run         Between                             Length      To vss
 ==========  ==================================  ==========  =========
 vin         top of the strip and CDAC1          190 um      51.5 fF
 top, ref    CDAC1 and comparator 1              9 um        2.5 fF
-sum         CDAC1 and the amplifier             71 um       19.4 fF
-amp         the amplifier and CDAC2             64 um       17.3 fF
+sum         CDAC1 and the amplifier             71 um       19.3 fF
+amp         the amplifier and CDAC2             64 um       17.4 fF
 top2        CDAC2 and comparator 2              20 um       5.3 fF
 c1          comparator 1's buffer and the       437 um      120 fF
             sequencer
 ==========  ==================================  ==========  =========
 
-The switch-driver outputs add 0.04 to 6.1 fF a line and up to 1.4 fF
+The switch-driver outputs add 0.04 to 4.7 fF a line and up to 1.8 fF
 between neighbouring lines. The sequencer's 34 control lines to the
 driver rows have no routing channel past comparator 2, CDAC2 and the
 amplifier yet (design notes, section 11.6).

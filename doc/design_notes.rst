@@ -4,7 +4,7 @@ colsar design notes
 
 Each note records a failure met during design, its cause and the fix. The
 figures come from the schematic with estimated wire loads, except where a
-note says that a block was extracted (sections 5.8 to 5.10, 6.6, 8, 9 and
+note says that a block was extracted (sections 5.8 to 5.11, 6.6, 8, 9 and
 11, and every whole-converter figure since each block was drawn). A figure
 given with a bench name comes from that bench; the others come from scratch
 runs made while designing the block, which are not kept in the project.
@@ -640,6 +640,214 @@ which with the converter's offset took the upper path's step below
 47.5 LSB. With the trimmed C_f, levels48 and levels528 stepped inside the
 sweep at every corner, with gaps of 0 to 0.125 LSB (section 9).
 
+5.11 Settling at slow transistors and 85 C
+------------------------------------------
+
+With the amplifier of section 5.9, rastep on the extracted core read
+2.62 mV at ss, 1.62 V, 85 C and 2.12 mV at ss, 1.98 V, 85 C (res and cap
+high), against the 1.9 mV of residue_settling, while the sign-off corners
+read at most 1.27 mV (``signoff sim signoff/colsar.toml rastep`` on commit
+7df2dc0). Neither the sign-off corners nor the crossings of section 8.1
+paired slow transistors with 85 C. Both steps came out short, the positive
+one by more. raloop put the amplification loop's crossing at 1.71 MHz there
+against 2.22 MHz at tt, a time constant of 93 ns, and a 250 mV step needs
+4.9 time constants to come within 1.9 mV while the sequencer gives 469 ns,
+5.0 of them. The input pair carried 16.6 uA a side at ss and 85 C with a
+gm/Id of 19.8 /V, so it is weakly inverted, its transconductance follows
+its current and falls as kT/q rises.
+
+Each row of the table below comes from raloop, ranoise and rastep on a
+copy of the schematic core, with every other block extracted, at ss,
+1.62 V, 85 C (res and cap high), ss_cold and ff_hot. The crossing is that of
+amplification at ss and 85 C, the phase margin the worst over the three
+corners and their three loop configurations, and the noise the ff_hot
+estimate. Every source unit carries 5 uA, so a cascode branch carries the
+source current less half the tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail units, source units a side, load units
+     - Branch current
+     - Crossing at ss, 85 C
+     - Phase margin, worst
+     - ranoise vin_rms_mv, ff_hot
+     - rastep err_mv at ss, 85 C
+   * - 7, 4, 24 (section 5.9)
+     - 2.5 uA
+     - 1.77 MHz
+     - 76.5 deg
+     - 0.0862
+     - 1.59
+   * - 7, 4, 12
+     - 2.5 uA
+     - 2.46 MHz
+     - 71.9 deg
+     - 0.0953
+     - not run
+   * - 8, 5, 20
+     - 5 uA
+     - 2.25 MHz
+     - 77.4 deg
+     - 0.0921
+     - not run
+   * - 8, 5, 24
+     - 5 uA
+     - 2.04 MHz
+     - 78.5 deg
+     - 0.0895
+     - not run
+   * - 9, 5, 24
+     - 2.5 uA
+     - 2.18 MHz
+     - 74.1 deg
+     - 0.0839
+     - not run
+   * - 9, 6, 24
+     - 7.5 uA
+     - 2.26 MHz
+     - 78.4 deg
+     - 0.0897
+     - not run
+   * - 10, 6, 24
+     - 5 uA
+     - 2.45 MHz
+     - 76.2 deg
+     - 0.0865
+     - 0.51
+   * - 10, 6, 24, pair 60 um wide
+     - 5 uA
+     - 2.48 MHz
+     - 73.9 deg
+     - 0.0858
+     - not run
+   * - 12, 7, 24
+     - 5 uA
+     - 2.83 MHz
+     - 73.7 deg
+     - 0.0845
+     - 0.42
+
+Fewer load units speed the loop but widen the noise bandwidth, and a
+7.5 uA branch raises the sinks' share of the noise. With 2.5 uA branches
+a few percent of mirror error starves the sinks (section 5.9). Ten tail
+units and six source units a side were chosen: the crossing at ss and 85 C
+rises by 38 %, a time constant of 65 ns, and the noise and the phase
+margin stay where they were. A 60 um pair adds its gate capacitance to the
+summing node and gives little, and twelve tail units cost 10 uA more for
+0.4 MHz. The OTA's supply current rises by 20 uA.
+
+The bias mirror row now holds thirteen fingers (ten tail units, the two
+diode units and the PMOS bias source) and the source row thirteen (twelve
+sources and the PMOS diode), each with its end dummies, so the pcasc
+source and the pin switch moved to the NMOS cascode row and the PMOS
+cascodes to the bias row as four 2/0.5 fingers each, with m3 trunks to the
+fold tracks. The first placement put straps of the bias row, which rise
+through the vdd rail, on the same x as the source row's vdd straps, which
+fall to it, and a source row drain 0.2 um from an input pair drain on the
+same track (via and m1 spacing), so the islands were moved until every
+crossing strap clears its neighbours.
+
+``make settling`` runs raloop, ranoise, rastep and biaswake on the extracted
+core at the twelve crossings of supply and temperature with tt, ss and ff
+(ss with res and cap high, ff with res and cap low, tt nominal) and at the
+two corners of section 8.1. The table gives rastep's err_mv, the worst
+phase margin of raloop's three configurations and ranoise's vin_rms_mv,
+each before the change (a scratch configuration with the same corners and
+benches on commit 7df2dc0) and after it (``make settling`` on commit
+7ad2d3d, 12 min on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rastep before
+     - rastep after
+     - Phase margin, before and after
+     - ranoise, before and after
+   * - tt_cold_low_supply (tt, 1.62 V, -20 C)
+     - 0.23 mV
+     - 0.34 mV
+     - 75.2, 74.6 deg
+     - 0.064, 0.065 mV
+   * - tt_hot_low_supply (tt, 1.62 V, 85 C)
+     - 1.09 mV
+     - 0.65 mV
+     - 76.0, 75.7 deg
+     - 0.080, 0.080 mV
+   * - tt_cold_high_supply (tt, 1.98 V, -20 C)
+     - 0.52 mV
+     - 0.41 mV
+     - 76.5, 76.1 deg
+     - 0.065, 0.066 mV
+   * - tt_hot_high_supply (tt, 1.98 V, 85 C)
+     - 0.94 mV
+     - 0.55 mV
+     - 77.0, 76.7 deg
+     - 0.081, 0.081 mV
+   * - ss_cold (ss, 1.62 V, -20 C)
+     - 1.27 mV
+     - 1.02 mV
+     - 76.9, 74.3 deg
+     - 0.060, 0.062 mV
+   * - ss_hot_low_supply (ss, 1.62 V, 85 C)
+     - 2.62 mV
+     - 1.30 mV
+     - 79.1, 78.3 deg
+     - 0.074, 0.075 mV
+   * - ss_cold_high_supply (ss, 1.98 V, -20 C)
+     - 1.11 mV
+     - 0.85 mV
+     - 79.1, 79.1 deg
+     - 0.061, 0.062 mV
+   * - ss_hot_high_supply (ss, 1.98 V, 85 C)
+     - 2.12 mV
+     - 1.02 mV
+     - 79.5, 79.6 deg
+     - 0.075, 0.076 mV
+   * - ff_cold_low_supply (ff, 1.62 V, -20 C)
+     - 0.78 mV
+     - 0.86 mV
+     - 71.7, 71.3 deg
+     - 0.069, 0.070 mV
+   * - ff_hot_low_supply_rc_low (ff, 1.62 V, 85 C)
+     - 0.70 mV
+     - 0.55 mV
+     - 72.8, 72.3 deg
+     - 0.086, 0.087 mV
+   * - ff_cold_high_supply (ff, 1.98 V, -20 C)
+     - 0.94 mV
+     - 0.67 mV
+     - 73.8, 73.0 deg
+     - 0.070, 0.070 mV
+   * - ff_hot (ff, 1.98 V, 85 C)
+     - 0.87 mV
+     - 0.83 mV
+     - 74.5, 73.6 deg
+     - 0.087, 0.087 mV
+   * - ss_cold_rc_low (ss, 1.62 V, -20 C, res and cap low)
+     - 0.81 mV
+     - 0.78 mV
+     - 70.3, 68.2 deg
+     - 0.070, 0.071 mV
+   * - ff_hot_low_supply (ff, 1.62 V, 85 C, res and cap high)
+     - 2.33 mV
+     - 1.19 mV
+     - 78.3, 78.3 deg
+     - 0.073, 0.074 mV
+
+Every crossing now holds residue_settling, the worst being 1.30 mV at ss,
+1.62 V, 85 C, and biaswake reads at most 0.23 us. The phase margin fell by
+up to 2.6 degrees (ss_cold), and the least is 68.2 degrees at
+ss_cold_rc_low. The noise estimate moved by at most
+0.002 mV. At ss, 1.62 V, 85 C the output error of the negative step falls
+by a factor of about 0.62 every half clock, a time constant of about 65 ns,
+and about 0.2 mV of it is left at the CDAC2 sample. The rest is static and
+follows the capacitor corner: at ss with res and cap high both steps are
+0.38 and 0.52 % short, at ff_hot (res and cap low) 0.33 and 0.10 % long.
+The C_f trim of section 5.10 centres that spread, and the model takes it
+through gain_low and gain_high.
+
 6. Sequencer
 ============
 
@@ -967,6 +1175,13 @@ benches now cost about 4900 s of the run's CPU, wake about 2100 s and the
 40 c1off samples about 1400 s. A finer step only around comparator 2's
 decisions, in place of the whole run, is the next saving to try; no case
 or corner has been dropped for time.
+
+On commit 7ad2d3d, with the amplifier of section 5.11 and its two rows at
+ss and 85 C, ``.ci/run`` on a clean clone took 32 min 0 s on 8 cores:
+colsar.toml 1910 s (rows 1838 s, faults 71 s), the block configurations
+26 to 200 s each beside it. This misses the 30 minute aim by 2 min. The
+two new rastep runs took 85 and 91 s of one thread each, and wake,
+levels48 and levels528 took 600 to 650 s a run.
 
 10. Model
 =========

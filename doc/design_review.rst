@@ -359,13 +359,17 @@ The table gives each failing case, its severity, the fix and its coverage.
      - every row of colsar.toml; CI checks that the netlist is current
        (make wires-check)
    * - D1
-     - The datasheet gave the benches' CDS source of 10 kOhm with 0.5 pF as
-       a bench model, not as a condition, though a slower source leaves the
-       bottom plates' charge unsettled when tracking ends.
+     - The datasheet gave the benches' CDS source (10 kOhm, 0.5 pF) as a
+       model, not as the condition of its figures.
      - moderate
-     - The pin table and the application notes name it as the condition
-       of every figure.
-     - every converter bench (that source); higher impedances are not run
+     - The pin table and section 7 state it as that condition.
+     - every converter bench; higher impedances are not run
+   * - D2
+     - At ss and 85 C, a pairing that no corner ran, rastep read 2.62 mV
+       (1.62 V) and 2.12 mV (1.98 V).
+     - serious
+     - 50 uA tail, 30 uA sources a side (design notes, 5.11).
+     - residue_settling_ss_hot and its high-supply row; make settling
 
 3. Not shown either way
 =======================

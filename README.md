@@ -27,7 +27,7 @@ power-down sequence.
 The table gives each row of the specification and of the project's own
 configuration, with the worst figure over the corners from
 `signoff run signoff/colsar.toml` in `.ci/run` on a clean clone of commit
-bcca672 at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high)
+7ad2d3d at tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res and cap high)
 and ff_hot (ff, 1.98 V, 85 C, res and cap low). All five analog blocks are
 drawn and every bench simulates their extractions (capacitance only), with
 the wiring between them from the column floorplan. signoff's table labels
@@ -40,32 +40,34 @@ reads exactly its 0.25 LSB limit. The estimates from .noise are marked.
 
 | Row | Bench | Limit | Worst figure (corner) | Source |
 |---|---|---|---|---|
-| DC linearity, 8 inputs | conv8 | 1.5 LSB | 0.52 LSB (tt, ff_hot) | transistors |
-| Residue error, worse of two 250 mV steps against the zero-residue frame | rastep | 1.9 mV | 1.27 mV (ss_cold) | transistors |
+| DC linearity, 8 inputs | conv8 | 1.5 LSB | 0.63 LSB (tt) | transistors |
+| Residue error, worse of two 250 mV steps against the zero-residue frame | rastep | 1.9 mV | 1.02 mV (ss_cold) | transistors |
+| Residue error at ss, 1.62 V, 85 C, res and cap high | rastep | 1.9 mV | 1.30 mV | transistors |
+| Residue error at ss, 1.98 V, 85 C, res and cap high | rastep | 1.9 mV | 1.02 mV | transistors |
 | Comparator 1 offset, 40 seeds, trial code 11111 | c1off | 10 mV | 4.64 mV (ss_cold) | transistors, driven from the extracted CDAC1 |
 | Conversion 2 us after pd release, against the settled frames' line | wake | 1.5 LSB | 0.59 LSB (ss_cold) | transistors |
-| Power-down current at 85 C | pdcur | 5 uA | 0.0071 uA (ff_hot) | transistors |
-| Analog power at 500 kS/s | conv8 | 0.8 mW | 0.109 mW (tt) | transistors |
+| Power-down current at 85 C | pdcur | 5 uA | 0.0070 uA (ff_hot) | transistors |
+| Analog power at 500 kS/s | conv8 | 0.8 mW | 0.145 mW (tt) | transistors |
 | Main function, stage-1 levels | dec8 | 1.5 LSB | 0.20 LSB (tt) | transistors |
-| Amplifier loop phase margin | raloop | 60 deg | 74.5 deg (ff_hot) | transistors, with the extracted CDAC1 and CDAC2 |
-| Bias wake-up | biaswake | 2 us | 0.23 us (ss_cold) | transistors |
+| Amplifier loop phase margin | raloop | 60 deg | 73.6 deg (ff_hot) | transistors, with the extracted CDAC1 and CDAC2 |
+| Bias wake-up | biaswake | 2 us | 0.22 us (ss_cold) | transistors |
 | Last code before power-down delivered | wake | 0 lost | 0 (all) | transistors |
 | Last code before short power-downs delivered | wake_short | 0 lost | 0 (all) | transistors |
 | Conversion after the reset and five short power-downs | wake_short | 1.5 LSB | 0.89 LSB (ss_cold) | transistors |
 | vin pin disturbance during conversion | vingate | 0.5 mV | 6.30 mV (ff_hot), not met, pending | transistors |
 | Redundancy, stage 1 forced 13.5 codes wrong | redund | 1.5 LSB | 1.00 LSB (ff_hot) | transistors |
-| Stage-1 path gap at 48 LSB, 1/8 LSB steps | levels48 | 0.25 LSB | 0.25 LSB (ff_hot) | transistors |
+| Stage-1 path gap at 48 LSB, 1/8 LSB steps | levels48 | 0.25 LSB | 0.125 LSB (ff_hot) | transistors |
 | Stage-1 path gap at 528 LSB, 1/8 LSB steps | levels528 | 0.25 LSB | -0.25 LSB (all; -0.25006 at tt), not met, pending | transistors |
 | Comparator 1 design gate, 40 seeds, both codes | c1off | 6 mV | 4.97 mV (ss_cold) | transistors |
 | Comparator 1 systematic offset, both codes | c1off | 1 mV | 0.63 mV (ff_hot) | transistors |
 | Stage-1 trip level, worse of codes 11111 and 00001 | c1off | 4.5 LSB | 0.69 LSB (ff_hot) | transistors |
 | Comparator 1 noise, 3 sigma | c1noise | 1.5 mV | 0.62 mV (ff_hot) | estimate from .noise |
 | Amplifier noise at the input, rms, with its sampling instants | ranoise | 0.10 mV | 0.087 mV (ff_hot) | estimate from .noise |
-| 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.89 LSB (tt) | transistors |
+| 1 MS/s, 32 MHz clock (stretch) | fast8 | 1.5 LSB | 0.63 LSB (tt) | transistors |
 | Comparator strobes counted at their buffers | conv8 | 5 ns slip | 1.02 ns (ss_cold) | transistors |
-| SNDR, 4096 points, -0.5 dBFS, worst of 20 seeds | model | 56 dB | 60.04 dB (ff_hot) | model, parameters from block runs |
+| SNDR, 4096 points, -0.5 dBFS, worst of 20 seeds | model | 56 dB | 60.01 dB (ff_hot) | model, parameters from block runs |
 | SNDR with CDAC1 as simulated and the other blocks ideal | cdac1model | 56 dB | 60.47 dB (ff_hot) | model, CDAC1 from c1caps |
-| DNL, worst of 20 seeds (stretch) | model | 0.7 LSB | 0.43 LSB (ss_cold) | model, parameters from block runs |
+| DNL, worst of 20 seeds (stretch) | model | 0.7 LSB | 0.39 LSB (ss_cold) | model, parameters from block runs |
 | Model against transistors, 8 inputs | model | 1 LSB | 1 LSB (all) | model and transistors |
 | Sequencer bench failures, 16 and 32 MHz | logic | 0 | 0 | RTL, Icarus |
 | Outputs unknown after reset | logic | 0 | 0 | RTL, Icarus |
@@ -80,14 +82,14 @@ row on the block's own extraction:
 |---|---|---|---|---|
 | cdac1.toml | group weights against their binary share, through the real drivers | 0.5 LSB | 0.12 LSB (ff_hot) | 38.6 x 190.6 um |
 | comp1.toml | comparator 1 systematic offset, both codes | 1 mV | 0.64 mV (ff_hot) | 37.4 x 21.3 um |
-| resamp.toml | loop phase margin | 60 deg | 73.3 deg (ff_hot) | 38.6 x 106.2 um |
+| resamp.toml | loop phase margin | 60 deg | 72.3 deg (ff_hot) | 38.3 x 107.4 um |
 | cdac2.toml | bit weights against their binary share, through the real drivers | 0.5 LSB | 0.065 LSB (ff_hot) | 39.3 x 57.9 um |
 | comp2.toml | stage-2 trip offset at the amplifier output, both codes | 4 mV | -0.67 mV (ss_cold) | 37.4 x 40.9 um |
 
 The column (the sequencer, the five blocks and four rows of switch drivers)
-is 40.0 um wide and 706 um high, placed and not routed; its runs are in
+is 40.0 um wide and 707 um high, placed and not routed; its runs are in
 doc/plots/column_floorplan.png and spice/colsar_wires.sp. `.ci/run` on a
-clean clone took 35 min 41 s on 8 cores, 5 min 41 s over the 30 minute aim
+clean clone took 32 min 0 s on 8 cores, 2 min over the 30 minute aim
 (design notes, section 9). All five planted faults are caught: comparator
 1's pair, in its schematic and layout alike (-13.9 mV of systematic offset
 at ss_cold); the CDAC1 MSB group, in its schematic and layout alike, in the
@@ -113,11 +115,11 @@ make flow       # takes the sequencer through the OpenROAD flow at 32 MHz
 ```
 
 `make signoff` runs the whole sign-off of the six configurations (about
-36 minutes on 8 cores), and `.ci/run` does what CI does. `make sndr` converts a 128-point sine on the
+32 minutes on 8 cores), and `.ci/run` does what CI does. `make sndr` converts a 128-point sine on the
 transistor converter at three corners beside the model (about 30 minutes on
-8 cores, not in CI). `make mismatch` and
-`make crossings` run the recorded sweeps of doc/design_notes.rst (about 20
-and 5 minutes on 8 cores).
+8 cores, not in CI). `make mismatch`, `make crossings` and
+`make settling` run the recorded sweeps of doc/design_notes.rst (about 20,
+5 and 15 minutes on 8 cores).
 
 ## 3. Tools
 
@@ -146,6 +148,6 @@ and 5 minutes on 8 cores).
 | `bench/` | ngspice testbenches, one a figure group |
 | `colsar/` | The model (`model.py`), its bench (`modelbench.py`) and block runs, and the measurement code used by the benches |
 | `signoff/` | Sign-off configurations (`colsar.toml` for the converter, and one for each drawn block: `cdac1.toml`, `comp1.toml`, `resamp.toml`, `cdac2.toml`, `comp2.toml`), the locked limits and the pending list |
-| `sweeps/` | Configuration of the crossing corners, used by `make crossings` only |
+| `sweeps/` | Configuration of the crossing corners, used by `make crossings` and `make settling` only |
 | `tests/` | Tests of the measurement code, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | Datasheet, design review and design notes |
