@@ -464,20 +464,19 @@ runs of eight conversions, each after one frame that only settles the
 converter. Devices are silent in transient simulation, so the figures
 exclude noise. The model converts the same 128 inputs without noise or
 mismatch, with its parameters from its own block runs at the same corner.
-The table gives both, from the two commands of ``make sndr`` on the design
-of commit bcca672 (the model bench, then the 48 sndr8 runs, which were
-started by hand with the target's own command line).
+The table gives both, from ``make sndr`` on the design of commit 7ad2d3d
+(28 min on 8 cores).
 
 =========  ====================  ====================  ================
 Corner     Transistors           Model                 Largest code
                                                        difference
 =========  ====================  ====================  ================
-tt         60.82 dB, 9.81 bits   61.27 dB, 9.89 bits   1 LSB
-ss_cold    61.46 dB, 9.92 bits   61.17 dB, 9.87 bits   1 LSB
-ff_hot     59.65 dB, 9.62 bits   61.23 dB, 9.88 bits   1 LSB
+tt         60.93 dB, 9.83 bits   61.47 dB, 9.92 bits   1 LSB
+ss_cold    61.46 dB, 9.92 bits   61.14 dB, 9.86 bits   1 LSB
+ff_hot     59.98 dB, 9.67 bits   61.39 dB, 9.90 bits   1 LSB
 =========  ====================  ====================  ================
 
-At ff_hot the transistors read 1.6 dB below the model (design notes,
+At ff_hot the transistors read 1.4 dB below the model (design notes,
 section 11.10).
 
 6. Sequencer

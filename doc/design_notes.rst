@@ -1469,3 +1469,9 @@ decisions an eighth of an LSB apart unreliable at ff_hot. A rerun at a
 0.5 ns step, which would tell that apart from a stage-1 path error, has
 not been made.
 
+With the amplifier of section 5.11, ``make sndr`` on commit 7ad2d3d gave
+60.93, 61.46 and 59.98 dB on transistors and 61.47, 61.14 and 61.39 dB
+from the model (tt, ss_cold, ff_hot), every code within one of the
+model's, so the gap at ff_hot is now 1.4 dB. The codes were not read
+against a fitted line on this run.
+
