@@ -326,10 +326,11 @@ vddd      0.96 uA (1.72 uW)   0.83 uA (1.35 uW)   1.10 uA (2.18 uW)   1.6 / 1.2 
 
 The analog power (vdda, vref, vcm and ibias) is 0.145 mW at tt, 0.126 mW at
 ss_cold and 0.163 mW at ff_hot, and the analog power-down current is
-0.0029, 0.0022 and 0.0070 uA at 85 C. Of the vdda current at tt the
-residue amplifier takes 68 uA (operating point of its schematic), besides
-the 10 uA of ibias. The vddd current rose from 0.56 uA
-at tt with the drawn blocks' gate capacitance and the wiring of section 8.6.
+0.0029, 0.0022 and 0.0070 uA at 85 C. The vdda current at tt is 19.8 uA
+above that of the run of bcca672 (50.1 uA), close to the 20 uA of the four
+5 uA source units added to the residue amplifier (design notes, section
+5.11). The vddd current rose from 0.56 uA at tt with the drawn blocks'
+gate capacitance and the wiring of section 8.6.
 
 5.2 Noise and offset of comparator 1
 ------------------------------------
