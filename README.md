@@ -119,7 +119,7 @@ make flow       # takes the sequencer through the OpenROAD flow at 32 MHz
 transistor converter at three corners beside the model (about 30 minutes on
 8 cores, not in CI). `make mismatch`, `make crossings` and
 `make settling` run the recorded sweeps of doc/design_notes.rst (about 20,
-5 and 15 minutes on 8 cores).
+5 and 12 minutes on 8 cores).
 
 ## 3. Tools
 
